@@ -1,0 +1,1 @@
+"""Omega-Timebase measurement and trim support code."""

@@ -1,0 +1,187 @@
+"""Frequency, lock and supply figures from loop transients written by ngspice."""
+
+import math
+
+import numpy as np
+
+F_TARGET = 10e6
+LOCK_BAND = 0.005          # lock band, fraction of the final frequency
+FINAL_WINDOW = 5e-6        # final frequency and band check taken over this tail
+MIN_RUN = 30e-6            # shorter runs can't tell a slow lock from a stuck loop
+FOUT_RANGE = 0.30          # final FOUT must lie within this fraction of F_TARGET
+RAIL_MARGIN = 0.1          # VCTRL must end this far from both rails (V)
+CURRENT_PERIODS = 50
+
+
+class MeasurementError(Exception):
+    """The waveform can't give a trustworthy figure."""
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into named columns."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} lacks columns {missing}")
+
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path} has an unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path} has rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+
+    table = {name: data[:, header.index(name)] for name in names}
+    time = table[names[0]]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return table
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold, linearly interpolated."""
+    below = signal[:-1] < threshold
+    above = signal[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    v0, v1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cycle_frequencies(edges):
+    """Frequency of each cycle, stamped at the edge that ends it."""
+    periods = np.diff(edges)
+    return edges[1:], 1.0 / periods
+
+
+def mean_frequency(edges, start, stop):
+    """Average frequency of the whole cycles between start and stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise MeasurementError(
+            f"fewer than 3 edges between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def first_rise(time, signal, threshold):
+    edges = rising_edges(time, signal, threshold)
+    if len(edges) == 0:
+        raise MeasurementError("the enable never rises")
+    return edges[0]
+
+
+def check_locked(time, fout_edges, vctrl, vdd, window_start, window_stop):
+    """Raise unless FOUT is near 10 MHz, VCTRL off the rails and the band held."""
+    final = mean_frequency(fout_edges, window_start, window_stop)
+    if abs(final / F_TARGET - 1.0) > FOUT_RANGE:
+        raise MeasurementError(
+            f"final FOUT {final / 1e6:.3f} MHz is more than {FOUT_RANGE:.0%} from 10 MHz")
+
+    end = np.searchsorted(time, window_stop, side="right") - 1
+    if vctrl[end] < RAIL_MARGIN or vctrl[end] > vdd[end] - RAIL_MARGIN:
+        raise MeasurementError(
+            f"VCTRL ends at {vctrl[end]:.3f} V, within {RAIL_MARGIN} V of a rail")
+
+    stamps, freqs = cycle_frequencies(fout_edges)
+    tail = (stamps > window_start) & (stamps <= window_stop)
+    worst = np.max(np.abs(freqs[tail] / final - 1.0))
+    if worst > LOCK_BAND:
+        raise MeasurementError(
+            f"FOUT strays {worst:.3%} from its final value over the last window")
+    return final
+
+
+def lock_figures(time, fout, vctrl, vdd, t_start):
+    """t_lock_us, f_err_pct and overshoot_pct of a lock transient from t_start."""
+    if time[-1] - time[0] < MIN_RUN:
+        raise MeasurementError(
+            f"the run lasted {(time[-1] - time[0]) * 1e6:.2f} us, under {MIN_RUN * 1e6:.0f} us")
+
+    edges = rising_edges(time, fout, 0.5 * vdd[-1])
+    edges = edges[edges > t_start]
+    stop = time[-1]
+    final = check_locked(time, edges, vctrl, vdd, stop - FINAL_WINDOW, stop)
+
+    stamps, freqs = cycle_frequencies(edges)
+    error = freqs / final - 1.0
+    outside = np.nonzero(np.abs(error) > LOCK_BAND)[0]
+    t_lock = t_start if len(outside) == 0 else stamps[outside[-1] + 1]
+
+    # overshoot counts from the first cycle that reaches the final frequency
+    start_sign = math.copysign(1.0, error[0])
+    reached = np.nonzero(error * start_sign <= 0.0)[0]
+    if len(reached) == 0:
+        raise MeasurementError("FOUT never reaches its final frequency")
+    overshoot = np.max(np.abs(error[reached[0]:]))
+
+    return {
+        "t_lock_us": (t_lock - t_start) * 1e6,
+        "f_err_pct": (final / F_TARGET - 1.0) * 100.0,
+        "overshoot_pct": overshoot * 100.0,
+    }
+
+
+def mean_current(time, current, fout, vdd, periods=CURRENT_PERIODS):
+    """Mean of current over the last whole FOUT periods of the run."""
+    edges = rising_edges(time, fout, 0.5 * vdd[-1])
+    if len(edges) < periods + 1:
+        raise MeasurementError(f"fewer than {periods} FOUT periods")
+    start, stop = edges[-periods - 1], edges[-1]
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, current)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+def plateaus(time, vdd, levels, tolerance=2e-3):
+    """Longest stretch of time that vdd spends within tolerance of each level."""
+    spans = {}
+    for level in levels:
+        near = np.abs(vdd - level) <= tolerance
+        best = None
+        index = 0
+        while index < len(near):
+            if near[index]:
+                end = index
+                while end + 1 < len(near) and near[end + 1]:
+                    end += 1
+                if best is None or time[end] - time[index] > best[1] - best[0]:
+                    best = (time[index], time[end])
+                index = end + 1
+            else:
+                index += 1
+        if best is None:
+            raise MeasurementError(f"the supply never sits at {level} V")
+        spans[level] = best
+    return spans
+
+
+def supply_sensitivity(time, fout, vctrl, vdd, source, levels=(1.08, 1.2, 1.32), window=2e-6):
+    """Largest |df/f| per volt between neighbouring supply plateaus, in %/V.
+
+    Plateaus are found on the source, ahead of its impedance, because the pin
+    ripples with the load current.
+    """
+    spans = plateaus(time, source, levels)
+    freqs = {}
+    for level, (begin, end) in spans.items():
+        if end - begin < 2 * window:
+            raise MeasurementError(
+                f"the plateau at {level} V lasts {(end - begin) * 1e6:.2f} us, too short to settle")
+        edges = rising_edges(time, fout, 0.5 * level)
+        freqs[level] = check_locked(time, edges, vctrl, vdd, end - window, end)
+
+    ordered = sorted(levels)
+    middle = ordered[len(ordered) // 2]
+    slopes = [abs(freqs[high] - freqs[low]) / freqs[middle] / (high - low)
+              for low, high in zip(ordered, ordered[1:])]
+    return max(slopes) * 100.0, freqs

@@ -1,0 +1,197 @@
+"""Known-answer tests of the lock, supply and current measurements."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from omega import measure
+from omega.measure import MeasurementError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+STEP = 1e-9
+VDD = 1.2
+
+
+def waveform(freq, duration=32e-6, vctrl_end=0.6, en_at=1e-6, vdd=VDD):
+    """FOUT as a sine around VDD/2 whose frequency follows freq(t) from the enable on."""
+    time = np.arange(0.0, duration, STEP)
+    f = np.where(time >= en_at, freq(np.maximum(time - en_at, 0.0)), 0.0)
+    phase = np.cumsum(f) * STEP
+    fout = 0.5 * vdd * (1.0 + np.sin(2.0 * math.pi * phase))
+    en = np.where(time >= en_at, vdd, 0.0)
+    vctrl = np.full_like(time, vctrl_end)
+    supply = np.full_like(time, vdd)
+    return time, fout, vctrl, en, supply
+
+
+def settling(final, start_error, tau):
+    return lambda t: final * (1.0 - start_error * np.exp(-t / tau))
+
+
+def lock(freq, **kwargs):
+    time, fout, vctrl, en, vdd = waveform(freq, **kwargs)
+    start = measure.first_rise(time, en, 0.5 * VDD)
+    return measure.lock_figures(time, fout, vctrl, vdd, start)
+
+
+# lock time and sign
+
+def test_lock_time_of_exponential_settling():
+    tau = 3e-6
+    figures = lock(settling(10e6, 0.2, tau))
+    expected = tau * math.log(0.2 / measure.LOCK_BAND) * 1e6
+    assert figures["t_lock_us"] == pytest.approx(expected, abs=0.15)
+    assert figures["f_err_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["overshoot_pct"] < 0.05
+
+
+def test_lock_time_counts_from_the_enable_edge():
+    tau = 2e-6
+    early = lock(settling(10e6, 0.2, tau), en_at=1e-6)
+    late = lock(settling(10e6, 0.2, tau), en_at=3e-6, duration=34e-6)
+    assert late["t_lock_us"] == pytest.approx(early["t_lock_us"], abs=0.15)
+    assert early["t_lock_us"] == pytest.approx(tau * math.log(40) * 1e6, abs=0.15)
+
+
+def test_frequency_error_sign():
+    assert lock(settling(10.1e6, 0.1, 1e-6))["f_err_pct"] == pytest.approx(1.0, abs=0.01)
+    assert lock(settling(9.9e6, 0.1, 1e-6))["f_err_pct"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_approach_from_above_locks_as_from_below():
+    tau = 2e-6
+    below = lock(settling(10e6, 0.1, tau))
+    above = lock(settling(10e6, -0.1, tau))
+    assert above["t_lock_us"] == pytest.approx(below["t_lock_us"], abs=0.15)
+
+
+def test_overshoot_after_first_reaching_final():
+    # first order approach, then a 0.4 % bump that decays well before the end
+    def freq(t):
+        base = 10e6 * (1.0 - 0.2 * np.exp(-t / 1e-6))
+        bump = 0.004 * 10e6 * np.exp(-((t - 10e-6) / 1e-6) ** 2)
+        return base + bump
+    figures = lock(freq)
+    assert figures["overshoot_pct"] == pytest.approx(0.4, abs=0.03)
+
+
+# runs that must give no figure
+
+def test_stuck_at_25_mhz_fails():
+    with pytest.raises(MeasurementError, match="from 10 MHz"):
+        lock(lambda t: np.full_like(t, 25e6))
+
+
+def test_still_ramping_at_the_end_fails():
+    with pytest.raises(MeasurementError, match="strays"):
+        lock(lambda t: 8e6 + 0.1e6 * t / 1e-6)
+
+
+def test_short_run_fails():
+    with pytest.raises(MeasurementError, match="under 30 us"):
+        lock(settling(10e6, 0.2, 1e-6), duration=20e-6)
+
+
+@pytest.mark.parametrize("vctrl_end", [0.02, VDD - 0.05])
+def test_vctrl_at_a_rail_fails(vctrl_end):
+    with pytest.raises(MeasurementError, match="rail"):
+        lock(settling(10e6, 0.2, 1e-6), vctrl_end=vctrl_end)
+
+
+@pytest.mark.parametrize("name", ["garbled_wave.txt", "missing_column_wave.txt",
+                                  "empty_wave.txt", "no_such_file.txt"])
+def test_bad_wave_file_fails(name):
+    with pytest.raises(MeasurementError):
+        measure.read_table(os.path.join(CASES, name),
+                           ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"])
+
+
+# supply sensitivity
+
+def stepped_supply(levels, freqs, hold=10e-6):
+    time = np.arange(0.0, hold * len(levels), STEP)
+    segment = np.minimum((time // hold).astype(int), len(levels) - 1)
+    vdd = np.array(levels)[segment]
+    f = np.array(freqs)[segment]
+    phase = np.cumsum(f) * STEP
+    fout = 0.5 * vdd * (1.0 + np.sin(2.0 * math.pi * phase))
+    return time, fout, np.full_like(time, 0.5), vdd
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_supply_sensitivity_takes_the_larger_slope(order):
+    levels = [1.08, 1.2, 1.32]
+    freqs = [10e6 * 1.001, 10e6, 10e6 * 0.997]
+    time, fout, vctrl, vdd = stepped_supply([levels[i] for i in order],
+                                            [freqs[i] for i in order])
+    sensitivity, _ = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
+    assert sensitivity == pytest.approx(0.3 / 0.12, rel=0.02)
+
+
+def test_supply_sensitivity_low_side_larger():
+    time, fout, vctrl, vdd = stepped_supply([1.2, 1.08, 1.32],
+                                            [10e6, 10e6 * 0.996, 10e6 * 1.001])
+    sensitivity, _ = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
+    assert sensitivity == pytest.approx(0.4 / 0.12, rel=0.02)
+
+
+def test_supply_plateaus_come_from_the_source_not_the_rippling_pin():
+    time, fout, vctrl, source = stepped_supply([1.08, 1.2, 1.32],
+                                               [10e6 * 1.001, 10e6, 10e6 * 0.998])
+    pin = source + 0.005 * np.sin(2.0 * math.pi * 40e6 * time)
+    sensitivity, _ = measure.supply_sensitivity(time, fout, vctrl, pin, source)
+    assert sensitivity == pytest.approx(0.2 / 0.12, rel=0.02)
+    with pytest.raises(MeasurementError):
+        measure.supply_sensitivity(time, fout, vctrl, source, pin)
+
+
+def test_supply_missing_plateau_fails():
+    time, fout, vctrl, vdd = stepped_supply([1.2, 1.32], [10e6, 10e6])
+    with pytest.raises(MeasurementError, match="never sits"):
+        measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
+
+
+# supply current
+
+def test_mean_current_of_pulsed_supply():
+    time, fout, vctrl, en, vdd = waveform(lambda t: np.full_like(t, 10e6))
+    # 30 uA steady plus a 0.1 pC spike every 100 ns gives 31 uA
+    current = np.full_like(time, 30e-6)
+    current[(np.round(time / STEP).astype(int) % 100) == 50] += 0.1e-12 / STEP
+    assert measure.mean_current(time, current, fout, vdd) == pytest.approx(31e-6, rel=0.01)
+
+
+# the post script end to end
+
+def write_wave(path, columns):
+    names = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_lock_post_prints_figures_and_fails_when_stuck(tmp_path):
+    time, fout, vctrl, en, vdd = waveform(settling(10e6, 0.2, 2e-6))
+    good = tmp_path / "good.txt"
+    write_wave(good, (time[::2], fout[::2], vctrl[::2], en[::2], vdd[::2], vdd[::2],
+                      np.full_like(time[::2], 3e-5)))
+    script = os.path.join(ROOT, "benches", "lock_post.py")
+    run = subprocess.run([sys.executable, script, "--wave", str(good)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "t_lock_us = " in run.stdout and "overshoot_pct = " in run.stdout
+
+    time, fout, vctrl, en, vdd = waveform(lambda t: np.full_like(t, 25e6))
+    stuck = tmp_path / "stuck.txt"
+    write_wave(stuck, (time[::2], fout[::2], vctrl[::2], en[::2], vdd[::2], vdd[::2],
+                       np.full_like(time[::2], 3e-5)))
+    run = subprocess.run([sys.executable, script, "--wave", str(stuck)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "=" not in run.stdout
