@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from omega.measure import (MeasurementError, check_locked, first_rise, lock_figures,  # noqa: E402
+from omega.measure import (MeasurementError, NotLocked, check_locked, first_rise, lock_figures,  # noqa: E402
                            mean_current, read_table, rising_edges, FINAL_WINDOW)
 
 COLUMNS = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
@@ -34,6 +34,10 @@ def main():
             return 0
         start = time[0] if args.powerup else first_rise(time, table["en"], 0.5 * vdd[-1])
         figures = lock_figures(time, fout, vctrl, vdd, start)
+    except NotLocked as error:
+        # a verdict, not a failure to measure: the rows fail for want of a figure
+        print(f"lock_post: no figure, the loop is not locked: {error}")
+        return 0
     except MeasurementError as error:
         print(f"lock_post: no figure: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,7 @@
 
 * supply pin behind the source's 10 ohm, with the host chip's decoupling
 * The decks cap the time step at 0.2 ns. At 0.5 ns the fast_hot loop stopped near
-* 4.4 us with a timestep too small on vdd, and the free-running VCO period came
-* out 0.35% long.
+* 4.4 us with a timestep too small on vdd (doc/failures/fast_hot_timestep.rst).
 rsupply supply vdd 10
 cdecouple vdd 0 100p
 

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from omega.measure import MeasurementError, read_table, supply_sensitivity  # noqa: E402
+from omega.measure import MeasurementError, NotLocked, read_table, supply_sensitivity  # noqa: E402
 
 COLUMNS = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
 
@@ -18,6 +18,10 @@ def main():
         table = read_table(wave, COLUMNS)
         sensitivity, freqs = supply_sensitivity(
             table["time"], table["fout"], table["vctrl"], table["vdd"], table["source"])
+    except NotLocked as error:
+        # a verdict, not a failure to measure: the rows fail for want of a figure
+        print(f"supply_post: no figure, the loop is not locked: {error}")
+        return 0
     except MeasurementError as error:
         print(f"supply_post: no figure: {error}", file=sys.stderr)
         return 1

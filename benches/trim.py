@@ -17,7 +17,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from omega import spice  # noqa: E402
-from omega.measure import (F_TARGET, MeasurementError, check_locked,  # noqa: E402
+from omega.measure import (F_TARGET, MeasurementError, NotLocked, check_locked,  # noqa: E402
                            read_table, rising_edges)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -266,6 +266,10 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
+    except NotLocked as error:
+        # a verdict: the temperature figures are printed all together or not at all
+        print(f"trim: no further figure, the loop is not locked: {error}")
+        sys.exit(0)
     except (spice.SimulationError, MeasurementError, KeyError, OSError) as error:
         print(f"trim: no figure: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,6 +17,10 @@ class MeasurementError(Exception):
     """The waveform can't give a trustworthy figure."""
 
 
+class NotLocked(MeasurementError):
+    """The run is readable, but the loop did not lock, so no lock figure may be given."""
+
+
 def read_table(path, names):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into named columns."""
     try:
@@ -68,7 +72,7 @@ def mean_frequency(edges, start, stop):
     """Average frequency of the whole cycles between start and stop."""
     inside = edges[(edges >= start) & (edges <= stop)]
     if len(inside) < 3:
-        raise MeasurementError(
+        raise NotLocked(
             f"fewer than 3 edges between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
@@ -84,19 +88,19 @@ def check_locked(time, fout_edges, vctrl, vdd, window_start, window_stop):
     """Raise unless FOUT is near 10 MHz, VCTRL off the rails and the band held."""
     final = mean_frequency(fout_edges, window_start, window_stop)
     if abs(final / F_TARGET - 1.0) > FOUT_RANGE:
-        raise MeasurementError(
+        raise NotLocked(
             f"final FOUT {final / 1e6:.3f} MHz is more than {FOUT_RANGE:.0%} from 10 MHz")
 
     end = np.searchsorted(time, window_stop, side="right") - 1
     if vctrl[end] < RAIL_MARGIN or vctrl[end] > vdd[end] - RAIL_MARGIN:
-        raise MeasurementError(
+        raise NotLocked(
             f"VCTRL ends at {vctrl[end]:.3f} V, within {RAIL_MARGIN} V of a rail")
 
     stamps, freqs = cycle_frequencies(fout_edges)
     tail = (stamps > window_start) & (stamps <= window_stop)
     worst = np.max(np.abs(freqs[tail] / final - 1.0))
     if worst > LOCK_BAND:
-        raise MeasurementError(
+        raise NotLocked(
             f"FOUT strays {worst:.3%} from its final value over the last window")
     return final
 
@@ -104,7 +108,7 @@ def check_locked(time, fout_edges, vctrl, vdd, window_start, window_stop):
 def lock_figures(time, fout, vctrl, vdd, t_start):
     """t_lock_us, f_err_pct and overshoot_pct of a lock transient from t_start."""
     if time[-1] - time[0] < MIN_RUN:
-        raise MeasurementError(
+        raise NotLocked(
             f"the run lasted {(time[-1] - time[0]) * 1e6:.2f} us, under {MIN_RUN * 1e6:.0f} us")
 
     edges = rising_edges(time, fout, 0.5 * vdd[-1])
@@ -121,7 +125,7 @@ def lock_figures(time, fout, vctrl, vdd, t_start):
     start_sign = math.copysign(1.0, error[0])
     reached = np.nonzero(error * start_sign <= 0.0)[0]
     if len(reached) == 0:
-        raise MeasurementError("FOUT never reaches its final frequency")
+        raise NotLocked("FOUT never reaches its final frequency")
     overshoot = np.max(np.abs(error[reached[0]:]))
 
     return {
@@ -135,7 +139,7 @@ def mean_current(time, current, fout, vdd, periods=CURRENT_PERIODS):
     """Mean of current over the last whole FOUT periods of the run."""
     edges = rising_edges(time, fout, 0.5 * vdd[-1])
     if len(edges) < periods + 1:
-        raise MeasurementError(f"fewer than {periods} FOUT periods")
+        raise NotLocked(f"fewer than {periods} FOUT periods")
     start, stop = edges[-periods - 1], edges[-1]
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     values = np.interp(grid, time, current)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from omega import measure
-from omega.measure import MeasurementError
+from omega.measure import MeasurementError, NotLocked
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -83,32 +83,33 @@ def test_overshoot_after_first_reaching_final():
 # runs that must give no figure
 
 def test_stuck_at_25_mhz_fails():
-    with pytest.raises(MeasurementError, match="from 10 MHz"):
+    with pytest.raises(NotLocked, match="from 10 MHz"):
         lock(lambda t: np.full_like(t, 25e6))
 
 
 def test_still_ramping_at_the_end_fails():
-    with pytest.raises(MeasurementError, match="strays"):
+    with pytest.raises(NotLocked, match="strays"):
         lock(lambda t: 8e6 + 0.1e6 * t / 1e-6)
 
 
 def test_short_run_fails():
-    with pytest.raises(MeasurementError, match="under 30 us"):
+    with pytest.raises(NotLocked, match="under 30 us"):
         lock(settling(10e6, 0.2, 1e-6), duration=20e-6)
 
 
 @pytest.mark.parametrize("vctrl_end", [0.02, VDD - 0.05])
 def test_vctrl_at_a_rail_fails(vctrl_end):
-    with pytest.raises(MeasurementError, match="rail"):
+    with pytest.raises(NotLocked, match="rail"):
         lock(settling(10e6, 0.2, 1e-6), vctrl_end=vctrl_end)
 
 
 @pytest.mark.parametrize("name", ["garbled_wave.txt", "missing_column_wave.txt",
                                   "empty_wave.txt", "no_such_file.txt"])
 def test_bad_wave_file_fails(name):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as caught:
         measure.read_table(os.path.join(CASES, name),
                            ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"])
+    assert not isinstance(caught.value, NotLocked)
 
 
 # supply sensitivity
@@ -176,7 +177,7 @@ def write_wave(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def test_lock_post_prints_figures_and_fails_when_stuck(tmp_path):
+def test_lock_post_prints_figures_only_when_locked(tmp_path):
     time, fout, vctrl, en, vdd = waveform(settling(10e6, 0.2, 2e-6))
     good = tmp_path / "good.txt"
     write_wave(good, (time[::2], fout[::2], vctrl[::2], en[::2], vdd[::2], vdd[::2],
@@ -192,6 +193,11 @@ def test_lock_post_prints_figures_and_fails_when_stuck(tmp_path):
     write_wave(stuck, (time[::2], fout[::2], vctrl[::2], en[::2], vdd[::2], vdd[::2],
                        np.full_like(time[::2], 3e-5)))
     run = subprocess.run([sys.executable, script, "--wave", str(stuck)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "not locked" in run.stdout and "=" not in run.stdout
+
+    run = subprocess.run([sys.executable, script, "--wave", os.path.join(CASES, "garbled_wave.txt")],
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "=" not in run.stdout

@@ -32,10 +32,12 @@ while the loop runs.
 This scheme has three costs.
 
 * Offset. The OTA's random offset is integrated for the whole 100 ns frame
-  instead of the 50 ns of INT, so the loop settles at V_C - V_R = -2 Vos
-  rather than -Vos. With sigma(Vos) = 0.89 mV this is worth about 0.24% of f
-  per mV at 27 C, and it is trimmed out with f0. What is left is the drift of
-  Vos over temperature, which counts twice as well.
+  instead of the 25 ns of INT (the phase generator gives INT one CK period),
+  so the loop settles at V_C - V_R = -4 Vos rather than -Vos. Each mV of
+  V_C - V_R is worth about 0.24% of f at 27 C, so sigma(Vos) = 0.89 mV
+  moves f0 by about 0.85% (one sigma), which the f0 trim removes. What is
+  left is the drift of Vos over temperature, which counts four times as
+  well.
 * Power. None, because no park buffer is needed.
 * Charge injection. Only the INP switches toggle. Each is a complementary
   pair with equal N and P widths (0.5 um, minimum L), so the overlap and
@@ -59,11 +61,13 @@ Loop gain
 
 The loop-sign run puts V_C 10 mV above V_R and measures the charge per
 frame, which already includes charge sharing with the OTA's 0.35 pF input and
-the finite switch settling. With the plan's R0 C0 = 36 ns, T_VCO = 25 ns and
-abs(K_VCO) = 100 MHz/V, and the frame charge in place of Gm T_INT
-(V_C - V_R), the loop gain per update is 0.165 at tt, 0.171 at slow_cold and
-0.175 at fast_hot. C_INT stays at 1.5 pF. The VCO's measured K_VCO should
-be put in once it is known, and g scales with it directly.
+the finite switch settling. With INT of 25 ns it is 1.17 fC at tt. With
+R0 C0 = 36 ns, T_VCO = 25 ns, the measured K_VCO (-93, -61 and -98 MHz/V at
+tt, slow_cold and fast_hot, vco_tune) and the frame charge in place of
+Gm T_INT (V_C - V_R), the loop gain per update is about 0.08 at tt, 0.06 at
+slow_cold and 0.08 at fast_hot, below the 0.1 that the plan asks. Halving
+C_INT to raise it made the loop overshoot at tt
+(doc/failures/cint_overshoot.rst), so C_INT stays at 1.5 pF.
 
 Ports
 -----
@@ -88,7 +92,7 @@ Ports
      - divider output, about VDD/2, about 50 kohm
    * - INT
      - input
-     - high during the two INT periods of each frame
+     - high during the INT period of each frame
    * - INT_B
      - input
      - complement of INT
@@ -115,7 +119,8 @@ All figures come from the schematic netlists of the integrator and the OTA
 with ``signoff sim signoff/omega_timebase.toml integrator_park --corner
 CORNER``. The bench takes about 8 s per corner. VC and VR are both fed from
 one V_R source, VR through 50 kohm and VC through 50 kohm onto 1 pF, and INT
-and INT_B come from sg13g2_inv_1 cells driven by a 100 ns pulse. VCTRL starts
+and INT_B come from sg13g2_inv_1 cells driven by a 100 ns pulse that is high
+for 25 ns, as the phase generator's INT is. VCTRL starts
 at VDD/2 with 30 fF of wire and VCO gate load. The charge per frame is the
 change of VCTRL from frame 4 to frame 24 times 1.528 pF, divided by 20. The
 leakage is taken with INT held low for 1 us at the corner's own temperature,
@@ -130,24 +135,24 @@ and it includes the OTA's zero-input current, which is most of it.
      - fast_hot
      - Target
    * - park_charge_fc_m40
-     - 0.021
-     - 0.021
-     - 0.016
+     - 0.017
+     - 0.019
+     - 0.011
      - 0.05 or less
    * - park_charge_fc_27
-     - 0.011
-     - 0.014
-     - 0.001
+     - 0.008
+     - 0.012
+     - -0.003
      - 0.05 or less
    * - park_charge_fc_105
-     - -0.001
-     - 0.010
-     - -0.022
+     - -0.003
+     - 0.009
+     - -0.025
      - 0.05 or less
    * - park_charge_fc_worst
-     - 0.021
-     - 0.021
-     - -0.022
+     - 0.017
+     - 0.019
+     - -0.025
      - 0.05 or less
    * - leak_na
      - 0.045
@@ -160,9 +165,9 @@ and it includes the OTA's zero-input current, which is most of it.
      - 3e-8
      -
    * - sign_charge_fc (V_C 10 mV above V_R)
-     - 2.43
-     - 2.79
-     - 2.34
+     - 1.17
+     - 1.40
+     - 1.09
      - positive
    * - sign_ok
      - 1
