@@ -7,10 +7,23 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from omega.measure import (MeasurementError, NotLocked, check_locked, first_rise, lock_figures,  # noqa: E402
-                           mean_current, read_table, rising_edges, FINAL_WINDOW)
+from omega.measure import (FINAL_WINDOW, WAVE_COLUMNS, check_locked, default_wave,  # noqa: E402
+                           first_rise, lock_figures, mean_current, read_table, report,
+                           rising_edges)
 
-COLUMNS = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
+
+def measure(args):
+    table = read_table(args.wave or default_wave(), WAVE_COLUMNS)
+    time, fout, vctrl, vdd = table["time"], table["fout"], table["vctrl"], table["vdd"]
+    if args.current:
+        edges = rising_edges(time, fout, 0.5 * vdd[-1])
+        check_locked(time, edges, vctrl, vdd, time[-1] - FINAL_WINDOW, time[-1])
+        idd = mean_current(time, table["isupply"], fout, vdd)
+        return [("idd_ua", f"{idd * 1e6:.4f}")]
+
+    start = time[0] if args.powerup else first_rise(time, table["en"], 0.5 * vdd[-1])
+    figures = lock_figures(time, fout, vctrl, vdd, start)
+    return [(name, f"{value:.5g}") for name, value in figures.items()]
 
 
 def main():
@@ -21,30 +34,7 @@ def main():
                         help="print the mean supply current of the locked loop")
     parser.add_argument("--wave", default=None)
     args = parser.parse_args()
-
-    wave = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop_wave.txt")
-    try:
-        table = read_table(wave, COLUMNS)
-        time, fout, vctrl, vdd = table["time"], table["fout"], table["vctrl"], table["vdd"]
-        if args.current:
-            edges = rising_edges(time, fout, 0.5 * vdd[-1])
-            check_locked(time, edges, vctrl, vdd, time[-1] - FINAL_WINDOW, time[-1])
-            idd = mean_current(time, table["isupply"], fout, vdd)
-            print(f"idd_ua = {idd * 1e6:.4f}")
-            return 0
-        start = time[0] if args.powerup else first_rise(time, table["en"], 0.5 * vdd[-1])
-        figures = lock_figures(time, fout, vctrl, vdd, start)
-    except NotLocked as error:
-        # a verdict, not a failure to measure: the rows fail for want of a figure
-        print(f"lock_post: no figure, the loop is not locked: {error}")
-        return 0
-    except MeasurementError as error:
-        print(f"lock_post: no figure: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return report("lock_post", lambda: measure(args))
 
 
 if __name__ == "__main__":

@@ -6,30 +6,22 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from omega.measure import MeasurementError, NotLocked, read_table, supply_sensitivity  # noqa: E402
+from omega.measure import (WAVE_COLUMNS, default_wave, read_table, report,  # noqa: E402
+                           supply_sensitivity)
 
-COLUMNS = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
+
+def measure(wave):
+    table = read_table(wave, WAVE_COLUMNS)
+    sensitivity, freqs = supply_sensitivity(
+        table["time"], table["fout"], table["vctrl"], table["vdd"], table["source"])
+    lines = [(f"f_{round(level * 100):d}cv_mhz", f"{freq / 1e6:.6f}")
+             for level, freq in sorted(freqs.items())]
+    return lines + [("sens_pct_per_v", f"{sensitivity:.5g}")]
 
 
 def main():
-    wave = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
-        os.environ.get("SIGNOFF_DIR", "."), "loop_wave.txt")
-    try:
-        table = read_table(wave, COLUMNS)
-        sensitivity, freqs = supply_sensitivity(
-            table["time"], table["fout"], table["vctrl"], table["vdd"], table["source"])
-    except NotLocked as error:
-        # a verdict, not a failure to measure: the rows fail for want of a figure
-        print(f"supply_post: no figure, the loop is not locked: {error}")
-        return 0
-    except MeasurementError as error:
-        print(f"supply_post: no figure: {error}", file=sys.stderr)
-        return 1
-
-    for level, freq in sorted(freqs.items()):
-        print(f"f_{round(level * 100):d}cv_mhz = {freq / 1e6:.6f}")
-    print(f"sens_pct_per_v = {sensitivity:.5g}")
-    return 0
+    wave = sys.argv[1] if len(sys.argv) > 1 else default_wave()
+    return report("supply_post", lambda: measure(wave))
 
 
 if __name__ == "__main__":

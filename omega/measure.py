@@ -1,6 +1,8 @@
 """Frequency, lock and supply figures from loop transients written by ngspice."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -11,6 +13,7 @@ MIN_RUN = 30e-6            # shorter runs can't tell a slow lock from a stuck lo
 FOUT_RANGE = 0.30          # final FOUT must lie within this fraction of F_TARGET
 RAIL_MARGIN = 0.1          # VCTRL must end this far from both rails (V)
 CURRENT_PERIODS = 50
+WAVE_COLUMNS = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
 
 
 class MeasurementError(Exception):
@@ -189,3 +192,27 @@ def supply_sensitivity(time, fout, vctrl, vdd, source, levels=(1.08, 1.2, 1.32),
     slopes = [abs(freqs[high] - freqs[low]) / freqs[middle] / (high - low)
               for low, high in zip(ordered, ordered[1:])]
     return max(slopes) * 100.0, freqs
+
+
+def default_wave():
+    """The loop waveform that the decks write into the sign-off run folder."""
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop_wave.txt")
+
+
+def report(script, measure):
+    """Print the 'name = value' lines that measure() returns, and give the exit status.
+
+    A loop that did not lock is a verdict, so the script prints why and exits 0 with no
+    figure, and the rows fail for want of one. An input that can't be measured exits 1.
+    """
+    try:
+        lines = measure()
+    except NotLocked as error:
+        print(f"{script}: no figure, the loop is not locked: {error}")
+        return 0
+    except MeasurementError as error:
+        print(f"{script}: no figure: {error}", file=sys.stderr)
+        return 1
+    for name, text in lines:
+        print(f"{name} = {text}")
+    return 0

@@ -96,24 +96,24 @@ VDD exp(-T/(R0 C0)).
      - fast_hot
      - Target
    * - ferr_supply_spread_pct
-     - 0.030
-     - 0.045
-     - 0.090
+     - 0.029
+     - 0.046
+     - 0.088
      - 0.1 or less
    * - ferr_temp_spread_pct
-     - 0.025
-     - 0.051
-     - 0.062
+     - 0.018
+     - 0.047
+     - 0.060
      - 0.15 or less
    * - ratio_supply_spread_pct
-     - 0.276
-     - 0.268
-     - 0.274
+     - 0.278
+     - 0.267
+     - 0.273
      - see below
    * - ratio_temp_spread_pct
-     - 0.146
-     - 0.120
-     - 0.154
+     - 0.151
+     - 0.123
+     - 0.156
      - see below
    * - reset_error_ppm
      - 6.1
@@ -154,6 +154,6 @@ The supply current is not measured by this bench. From C0 (1.04 pF) and a
 Open items
 ----------
 
-ferr_supply_spread_pct at fast_hot (0.090%) leaves little margin. It depends
+ferr_supply_spread_pct at fast_hot (0.088%) leaves little margin. It depends
 on the edge of the DCHG driver, so the phase generator should drive DCHG
 with at least a sg13g2_buf_1 and a load near the 10 fF assumed here.
