@@ -12,7 +12,13 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all netlists bench signoff test check pending clean
+# crossings of the specification's ranges, outside CI
+CROSSINGS := crossings/omega_crossings.toml
+CROSSING_CORNERS := ss_hot_low ff_cold_low sf_typ fs_typ ss_bcs_cold_low ff_wcs_cold_low
+CROSSING_BENCHES := rc_frame dac_codes divider_codes ota_dc integrator_park vco_tune phase_timing
+CROSSING_LOCK_CORNERS := ss_hot_low ff_cold_low
+
+.PHONY: all netlists bench signoff test check pending crossings clean
 
 all: netlists
 
@@ -39,6 +45,22 @@ check: netlists test
 	  signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+# every block bench at every crossing, then the lock run at the two worst; logs in build/crossings
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -h "^$$bench $$corner" build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no result"; status=1; }; \
+	  done; \
+	done; \
+	for corner in $(CROSSING_LOCK_CORNERS); do \
+	  signoff sim $(CROSSINGS) lock --corner $$corner > build/crossings/lock.$$corner.log 2>&1 || status=1; \
+	  grep -h "^lock $$corner" build/crossings/lock.$$corner.log || { echo "lock $$corner: no result"; status=1; }; \
+	done; \
 	exit $$status
 
 pending:

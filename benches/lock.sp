@@ -1,12 +1,14 @@
-Omega-Timebase lock from VCTRL at ground
+Omega-Timebase lock from power-up, every node at 0 V
 .include benches/loop_fixture.spice
+.param t_en = 3u
 
-vsupply supply 0 {vdd}
+* supply ramps from 0 in 2 us, the enable follows 1 us later
+vsupply supply 0 pwl(0 0 2u {vdd})
 
 .control
 set num_threads=1
 save v(fout) v(xdut.vctrl) v(en) v(vdd) v(supply)
-tran 0.5n 32u 0 0.2n
+tran 0.5n 20u uic
 
 set wr_singlescale
 set wr_vecnames

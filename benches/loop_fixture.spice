@@ -8,9 +8,11 @@
 .param t_en = 1u
 .func bit(n, b) {floor(n / 2 ** b) - 2 * floor(n / 2 ** (b + 1))}
 
+* Loop transients run at reltol = 1e-3 with trtol = 1, which the kit's flip-flops need to
+* avoid a timestep too small on vdd, and KLU (doc/simulator_settings.rst).
+.option reltol=1e-3 trtol=1 klu
+
 * supply pin behind the source's 10 ohm, with the host chip's decoupling
-* The decks cap the time step at 0.2 ns. At 0.5 ns the fast_hot loop stopped near
-* 4.4 us with a timestep too small on vdd (doc/failures/fast_hot_timestep.rst).
 rsupply supply vdd 10
 cdecouple vdd 0 100p
 

@@ -9,7 +9,7 @@ import numpy as np
 F_TARGET = 10e6
 LOCK_BAND = 0.005          # lock band, fraction of the final frequency
 FINAL_WINDOW = 5e-6        # final frequency and band check taken over this tail
-MIN_RUN = 30e-6            # shorter runs can't tell a slow lock from a stuck loop
+MIN_RUN = 15e-6            # after EN; shorter runs can't tell a slow lock from a stuck loop
 FOUT_RANGE = 0.30          # final FOUT must lie within this fraction of F_TARGET
 RAIL_MARGIN = 0.1          # VCTRL must end this far from both rails (V)
 CURRENT_PERIODS = 50
@@ -108,11 +108,26 @@ def check_locked(time, fout_edges, vctrl, vdd, window_start, window_stop):
     return final
 
 
+def drift(stamps, freqs, final, window_start, window_stop):
+    """Least-squares slope of the cycle frequencies over the window, as a fraction per us."""
+    inside = (stamps > window_start) & (stamps <= window_stop)
+    if np.count_nonzero(inside) < 3:
+        raise NotLocked("fewer than 3 cycles to fit a drift to")
+    slope = np.polyfit(stamps[inside] * 1e6, freqs[inside], 1)[0]
+    return slope / final
+
+
 def lock_figures(time, fout, vctrl, vdd, t_start):
-    """t_lock_us, f_err_pct and overshoot_pct of a lock transient from t_start."""
-    if time[-1] - time[0] < MIN_RUN:
+    """Lock figures of a transient whose loop starts at t_start (EN's rising edge).
+
+    t_lock_us counts from t_start, overshoot_pct from the first cycle that reaches the
+    final frequency, fout_peak_pct is the fastest single cycle after t_start over the
+    final frequency, and drift_pct_per_us is FOUT's slope over the final window.
+    """
+    if time[-1] - t_start < MIN_RUN:
         raise NotLocked(
-            f"the run lasted {(time[-1] - time[0]) * 1e6:.2f} us, under {MIN_RUN * 1e6:.0f} us")
+            f"the run lasted {(time[-1] - t_start) * 1e6:.2f} us after EN, "
+            f"under {MIN_RUN * 1e6:.0f} us")
 
     edges = rising_edges(time, fout, 0.5 * vdd[-1])
     edges = edges[edges > t_start]
@@ -135,6 +150,27 @@ def lock_figures(time, fout, vctrl, vdd, t_start):
         "t_lock_us": (t_lock - t_start) * 1e6,
         "f_err_pct": (final / F_TARGET - 1.0) * 100.0,
         "overshoot_pct": overshoot * 100.0,
+        "fout_peak_pct": np.max(error) * 100.0,
+        "drift_pct_per_us": drift(stamps, freqs, final, stop - FINAL_WINDOW, stop) * 100.0,
+    }
+
+
+def rise_figures(time, fout, vctrl, vdd, t_start, window=1e-6):
+    """vctrl_rise_mv and fout_rise_pct from the first to the last window after t_start.
+
+    VCTRL is compared at t_start and at the end; FOUT's mean frequency over the last
+    window is compared with that over the first window after t_start.
+    """
+    if time[-1] - t_start < 2 * window:
+        raise MeasurementError(
+            f"the run lasted {(time[-1] - t_start) * 1e6:.2f} us after EN, too short for a rise")
+    edges = rising_edges(time, fout, 0.5 * vdd[-1])
+    first = mean_frequency(edges, t_start, t_start + window)
+    last = mean_frequency(edges, time[-1] - window, time[-1])
+    begin = np.searchsorted(time, t_start)
+    return {
+        "vctrl_rise_mv": (vctrl[-1] - vctrl[begin]) * 1e3,
+        "fout_rise_pct": (last / first - 1.0) * 100.0,
     }
 
 
@@ -172,26 +208,30 @@ def plateaus(time, vdd, levels, tolerance=2e-3):
     return spans
 
 
-def supply_sensitivity(time, fout, vctrl, vdd, source, levels=(1.08, 1.2, 1.32), window=2e-6):
+def supply_sensitivity(time, fout, vctrl, vdd, source, levels=(1.08, 1.2, 1.32), window=2e-6,
+                       settle=1e-6):
     """Largest |df/f| per volt between neighbouring supply plateaus, in %/V.
 
-    Plateaus are found on the source, ahead of its impedance, because the pin
-    ripples with the load current.
+    Plateaus are found on the source, ahead of its impedance, because the pin ripples
+    with the load current. Each plateau's frequency is the mean over its last window, and
+    its drift (fraction per us) the slope over that window, which tells whether it settled.
     """
     spans = plateaus(time, source, levels)
-    freqs = {}
+    freqs, drifts = {}, {}
     for level, (begin, end) in spans.items():
-        if end - begin < 2 * window:
+        if end - begin < window + settle:
             raise MeasurementError(
                 f"the plateau at {level} V lasts {(end - begin) * 1e6:.2f} us, too short to settle")
         edges = rising_edges(time, fout, 0.5 * level)
         freqs[level] = check_locked(time, edges, vctrl, vdd, end - window, end)
+        stamps, cycle = cycle_frequencies(edges)
+        drifts[level] = drift(stamps, cycle, freqs[level], end - window, end)
 
     ordered = sorted(levels)
     middle = ordered[len(ordered) // 2]
     slopes = [abs(freqs[high] - freqs[low]) / freqs[middle] / (high - low)
               for low, high in zip(ordered, ordered[1:])]
-    return max(slopes) * 100.0, freqs
+    return max(slopes) * 100.0, freqs, drifts
 
 
 def default_wave():

@@ -80,6 +80,59 @@ def test_overshoot_after_first_reaching_final():
     assert figures["overshoot_pct"] == pytest.approx(0.4, abs=0.03)
 
 
+# start-up peak and drift
+
+def test_rise_from_below_has_no_peak():
+    figures = lock(settling(10e6, 0.5, 1e-6))
+    assert figures["fout_peak_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_start_above_final_shows_as_peak():
+    # starts at twice the final frequency for 2 us, as a VCO at its fastest point would
+    figures = lock(lambda t: np.where(t < 2e-6, 20e6, 10e6))
+    assert figures["fout_peak_pct"] == pytest.approx(100.0, rel=0.02)
+
+
+@pytest.mark.parametrize("slope", [2e-5, -2e-5])
+def test_drift_sign_and_size(slope):
+    # 0.002 %/us over the whole run, well inside the lock band
+    figures = lock(lambda t: 10e6 * (1.0 + slope * t / 1e-6))
+    assert figures["drift_pct_per_us"] == pytest.approx(slope * 100, rel=0.05)
+
+
+def test_settled_run_has_no_drift():
+    figures = lock(settling(10e6, 0.2, 1e-6))
+    assert abs(figures["drift_pct_per_us"]) < 1e-5
+
+
+# loop sign
+
+def test_rise_figures_of_a_rising_loop():
+    time, fout, vctrl, en, vdd = waveform(lambda t: 5e6 + 1e6 * t / 1e-6, duration=3e-6,
+                                          en_at=0.1e-6, vctrl_end=0.0)
+    vctrl = np.clip((time - 0.1e-6) / 2.9e-6, 0.0, 1.0) * 0.4
+    figures = measure.rise_figures(time, fout, vctrl, vdd, 0.1e-6)
+    assert figures["vctrl_rise_mv"] == pytest.approx(400.0, rel=0.01)
+    # 5.5 MHz over the first us and 7.4 MHz over the last
+    assert figures["fout_rise_pct"] == pytest.approx((7.4 / 5.5 - 1) * 100, rel=0.05)
+
+
+def test_rise_figures_of_a_falling_loop_are_negative():
+    time, fout, vctrl, en, vdd = waveform(lambda t: 8e6 - 1e6 * t / 1e-6, duration=3e-6,
+                                          en_at=0.1e-6)
+    vctrl = 0.6 - np.clip((time - 0.1e-6) / 2.9e-6, 0.0, 1.0) * 0.2
+    figures = measure.rise_figures(time, fout, vctrl, vdd, 0.1e-6)
+    assert figures["vctrl_rise_mv"] == pytest.approx(-200.0, rel=0.01)
+    assert figures["fout_rise_pct"] < -20
+
+
+def test_rise_figures_need_two_windows():
+    time, fout, vctrl, en, vdd = waveform(lambda t: np.full_like(t, 5e6), duration=1.5e-6,
+                                          en_at=0.1e-6)
+    with pytest.raises(MeasurementError, match="too short"):
+        measure.rise_figures(time, fout, vctrl, vdd, 0.1e-6)
+
+
 # runs that must give no figure
 
 def test_stuck_at_25_mhz_fails():
@@ -93,8 +146,15 @@ def test_still_ramping_at_the_end_fails():
 
 
 def test_short_run_fails():
-    with pytest.raises(NotLocked, match="under 30 us"):
-        lock(settling(10e6, 0.2, 1e-6), duration=20e-6)
+    with pytest.raises(NotLocked, match="under 15 us"):
+        lock(settling(10e6, 0.2, 1e-6), duration=15.5e-6)
+
+
+def test_run_length_counts_from_the_enable_edge():
+    # 20 us in all but only 14 us after EN
+    with pytest.raises(NotLocked, match="after EN"):
+        lock(settling(10e6, 0.2, 1e-6), duration=20e-6, en_at=6e-6)
+    assert lock(settling(10e6, 0.2, 1e-6), duration=20e-6, en_at=3e-6)["t_lock_us"] > 0
 
 
 @pytest.mark.parametrize("vctrl_end", [0.02, VDD - 0.05])
@@ -114,7 +174,7 @@ def test_bad_wave_file_fails(name):
 
 # supply sensitivity
 
-def stepped_supply(levels, freqs, hold=10e-6):
+def stepped_supply(levels, freqs, hold=4e-6):
     time = np.arange(0.0, hold * len(levels), STEP)
     segment = np.minimum((time // hold).astype(int), len(levels) - 1)
     vdd = np.array(levels)[segment]
@@ -130,14 +190,15 @@ def test_supply_sensitivity_takes_the_larger_slope(order):
     freqs = [10e6 * 1.001, 10e6, 10e6 * 0.997]
     time, fout, vctrl, vdd = stepped_supply([levels[i] for i in order],
                                             [freqs[i] for i in order])
-    sensitivity, _ = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
+    sensitivity, _, drifts = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
     assert sensitivity == pytest.approx(0.3 / 0.12, rel=0.02)
+    assert all(abs(value) < 1e-6 for value in drifts.values())
 
 
 def test_supply_sensitivity_low_side_larger():
     time, fout, vctrl, vdd = stepped_supply([1.2, 1.08, 1.32],
                                             [10e6, 10e6 * 0.996, 10e6 * 1.001])
-    sensitivity, _ = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
+    sensitivity, _, _ = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
     assert sensitivity == pytest.approx(0.4 / 0.12, rel=0.02)
 
 
@@ -145,10 +206,26 @@ def test_supply_plateaus_come_from_the_source_not_the_rippling_pin():
     time, fout, vctrl, source = stepped_supply([1.08, 1.2, 1.32],
                                                [10e6 * 1.001, 10e6, 10e6 * 0.998])
     pin = source + 0.005 * np.sin(2.0 * math.pi * 40e6 * time)
-    sensitivity, _ = measure.supply_sensitivity(time, fout, vctrl, pin, source)
+    sensitivity, _, _ = measure.supply_sensitivity(time, fout, vctrl, pin, source)
     assert sensitivity == pytest.approx(0.2 / 0.12, rel=0.02)
     with pytest.raises(MeasurementError):
         measure.supply_sensitivity(time, fout, vctrl, source, pin)
+
+
+def test_supply_plateau_drift():
+    # the 1.08 V plateau still rises by 0.01 %/us
+    time, fout, vctrl, vdd = stepped_supply([1.2, 1.08, 1.32], [10e6, 10e6, 10e6])
+    freq = np.where(np.abs(vdd - 1.08) < 1e-3, 10e6 * (1 + 1e-4 * (time - 4e-6) / 1e-6), 10e6)
+    fout = 0.5 * vdd * (1.0 + np.sin(2.0 * math.pi * np.cumsum(freq) * STEP))
+    _, _, drifts = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
+    assert drifts[1.08] == pytest.approx(1e-4, rel=0.05)
+    assert abs(drifts[1.32]) < 1e-6
+
+
+def test_supply_short_plateau_fails():
+    time, fout, vctrl, vdd = stepped_supply([1.08, 1.2, 1.32], [10e6] * 3, hold=2.5e-6)
+    with pytest.raises(MeasurementError, match="too short"):
+        measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
 
 
 def test_supply_missing_plateau_fails():

@@ -1,13 +1,13 @@
-Omega-Timebase frequency against supply at 27 C
+Omega-Timebase loop sign: VCTRL and FOUT rise from VCTRL at ground
 .include benches/loop_fixture.spice
+.param t_en = 0.1u
 
-* lock at 1.2 V, then 1.08 V and 1.32 V, each held long enough to settle
-vsupply supply 0 pwl(0 1.2 16u 1.2 17u 1.08 24u 1.08 25u 1.32 32u 1.32)
+vsupply supply 0 {vdd}
 
 .control
 set num_threads=1
 save v(fout) v(xdut.vctrl) v(en) v(vdd) v(supply)
-tran 0.5n 32u 0 0.2n
+tran 0.5n 3u
 
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,64 @@
+Simulator settings of the loop transients
+=========================================
+
+Every loop bench spends nearly all its time in ngspice's transient, at
+about 5,000 to 8,000 time points per microsecond of loop, each costing some
+10 ms of PSP device evaluation. We settled the settings once on the first
+loop's schematic netlists (commit afa6583), at tt, in a 4 us run from
+VCTRL = 0.6 V with EN rising at 0.1 ns and the nominal codes. The four long
+runs ran side by side on an 8-core machine that was busy with other
+simulations, so their times compare with each other and not with the
+figures in the tool notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings (all method = gear)
+     - Time points
+     - CPU time
+     - FOUT, 1 to 2 us
+     - FOUT, 3 to 4 us
+   * - A
+     - reltol = 1e-4, step capped at 0.2 ns (the first loop's setting)
+     - 32,683
+     - 326 s
+     - 10.26091 MHz
+     - 10.11255 MHz
+   * - B
+     - reltol = 1e-3, trtol = 1, step capped at 0.2 ns
+     - 30,556
+     - 315 s
+     - 10.25757 MHz
+     - 10.11102 MHz
+   * - C
+     - reltol = 1e-3, trtol = 1, no cap
+     - 20,865
+     - 258 s
+     - 10.25008 MHz
+     - 10.11060 MHz
+   * - D
+     - reltol = 1e-4, no cap
+     - 23,262
+     - 292 s
+     - 10.25407 MHz
+     - 10.11148 MHz
+
+The loop was still settling in these runs, so the 1 to 2 us column mostly
+shows how the trajectory moves with the step. Between 3 and 4 us, near
+lock, the settings moved FOUT by 0.02% at most. A 2 us run of C took 127 s
+with the default sparse solver and 111 s with KLU, with the same FOUT to
+five digits, so KLU stays.
+
+Settings that failed, each in a 2 us run of the same deck: reltol = 1e-3
+with trtol = 3 stopped at 45 ns with "timestep too small ... node vdd",
+trapezoidal integration at reltol = 1e-3 and trtol = 1 at 130 ns, and
+reltol = 2e-3 with trtol = 1 at 348 ns.
+
+The loop decks therefore run at ``reltol=1e-3 trtol=1 klu`` with no step
+cap. They set it with their own ``.option`` line (benches/loop_fixture.spice
+and the loop runs of omega/loop.py), which wins over the configuration's
+``reltol=1e-4``: a 0.5 us run gave the same 2,759 time points whether the
+setting came on the first ``.option`` line, on a second one or from an
+``option`` command in ``.control``. Block benches keep reltol = 1e-4,
+because their offsets are read to microvolts.

@@ -1,0 +1,218 @@
+"""Loop runs for the command benches: decks at a corner, a start near lock, and the run itself."""
+
+import os
+
+import numpy as np
+
+from omega import spice
+from omega.measure import read_table, rising_edges
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COARSE_BITS = 6
+FINE_BITS = 5
+TC_BITS = 4
+PROCESS_TC = {"tt": "tc_tt", "ss": "tc_ss", "ff": "tc_ff"}
+
+
+def design_codes():
+    """The .param lines of design/nominal_codes.spice, as integers."""
+    codes = {}
+    path = os.path.join(ROOT, "design", "nominal_codes.spice")
+    with open(path) as handle:
+        for line in handle:
+            parts = line.replace("=", " ").split()
+            if len(parts) == 3 and parts[0] == ".param":
+                codes[parts[1]] = int(parts[2])
+    for name in ("tc_nominal", "coarse_nominal", "fine_nominal"):
+        if name not in codes:
+            raise spice.SimulationError(f"design/nominal_codes.spice lacks {name}")
+    return codes
+
+
+def lot_tc_code(codes, process):
+    """The TC code fixed for a process lot; sf and fs lots take the typical one."""
+    name = PROCESS_TC.get(process, "tc_tt")
+    if name not in codes:
+        raise spice.SimulationError(f"design/nominal_codes.spice lacks {name}")
+    return codes[name]
+
+
+def corner_header():
+    """The corner's model lines and netlist, without its temperature and supply."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        lines = [line for line in handle
+                 if not line.lower().startswith((".temp", ".param vdd"))]
+    return "".join(lines) + f".include {os.environ['SIGNOFF_NETLIST']}\n"
+
+
+def spiceinit(folder):
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                        "ngspice", "osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ng_nomodcheck\nset num_threads=1\n")
+        for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            handle.write(f"osdi {os.path.join(osdi, model)}\n")
+
+
+def conditions(temp, vdd):
+    return f".temp {temp}\n.param vdd={vdd}\n"
+
+
+def code_sources(coarse, fine, tc, supply="vdd"):
+    """Code pins at the supply's level through 1 kohm."""
+    bits = ([(f"f{bit}", (fine >> bit) & 1) for bit in range(FINE_BITS)]
+            + [(f"f{bit + FINE_BITS}", (coarse >> bit) & 1) for bit in range(COARSE_BITS)]
+            + [(f"tc{bit}", (tc >> bit) & 1) for bit in range(TC_BITS)])
+    lines = []
+    for pin, level in bits:
+        lines.append(f"e{pin} {pin}_drive 0 {supply} 0 {level}")
+        lines.append(f"r{pin} {pin}_drive {pin} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def lock_period(header, folder, name, temp, vdd, coarse, fine, tc):
+    """VCO period at which the held V_C meets V_R, from one discharge of C0.
+
+    C0 is reset to VDD and then discharged with the switch held on; the time at which
+    V_C falls through V_R is the period the loop locks to, less the edge skew and the
+    charge shared with the OTA's input, which only move it by tenths of a percent.
+    """
+    deck = f"""Discharge of C0 for the lock period
+{header}{conditions(temp, vdd)}
+vsupply vdd 0 {{vdd}}
+vrst rst_drive 0 pwl(0 0 40n 0 40.1n {{vdd}})
+rrst rst_drive rst_b 1k
+vdchg dchg_drive 0 pwl(0 0 40n 0 40.1n {{vdd}})
+rdchg dchg_drive dchg 1k
+xrc vdd 0 vc rst_b dchg rc_network
+xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 cap_dac
+xdiv vdd 0 vr tc0 tc1 tc2 tc3 tc_divider
+cw_vc vc 0 10f
+cw_vr vr 0 10f
+{code_sources(coarse, fine, tc)}
+.control
+set num_threads=1
+tran 0.02n 150n 0 0.05n
+meas tran t_cross when v(vc)=v(vr) fall=1 from=40.5n
+let period_ns = (t_cross - 40.1n) * 1e9
+echo "period_ns = $&period_ns"
+.endc
+.end
+"""
+    found, _ = spice.run(deck, folder, name)
+    period = spice.need(found, ["period_ns"], name)[0] * 1e-9
+    if not 5e-9 < period < 100e-9:
+        raise spice.SimulationError(f"{name}: lock period {period * 1e9:.2f} ns is out of reach")
+    return period
+
+
+def vctrl_for(header, folder, name, temp, vdd, target):
+    """VCTRL at which the VCO alone, loaded by the phase generator, runs at target."""
+    grid = np.linspace(0.1, vdd - 0.1, 9)
+    deck = [f"VCO tuning for the loop's start\n{header}{conditions(temp, vdd)}",
+            "vsupply vdd 0 {vdd}",
+            "ven_drive en_drive 0 pwl(0 0 5n 0 6n {vdd})",
+            "xen en en_drive vdd 0 sg13g2_buf_1",
+            "bbias 0 ibias i = 1u",
+            "rbias ibias 0 100meg",
+            "vmid mid 0 {vdd / 2}",
+            "xota vdd 0 mid mid out ibias ota",
+            "cout out 0 1p",
+            "vctrl vctrl 0 0.6",
+            "xvco vdd 0 vctrl en ibias ck vco",
+            "xphase vdd 0 ck en rst_b dchg int int_b fout phase_gen",
+            "cfout fout 0 100f",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames"]
+    for index, value in enumerate(grid):
+        deck += [f"alter vctrl dc = {value:.4f}",
+                 "tran 0.1n 500n 0 0.2n",
+                 "let ck = v(ck)",
+                 f"wrdata {name}_{index}.txt ck",
+                 "destroy all"]
+    deck.append(".endc\n.end\n")
+    spice.run("\n".join(deck), folder, name)
+
+    freqs = []
+    for index in range(len(grid)):
+        table = read_table(os.path.join(folder, f"{name}_{index}.txt"), ["time", "ck"])
+        edges = rising_edges(table["time"], table["ck"], 0.5 * vdd)
+        edges = edges[edges > 100e-9]
+        if len(edges) < 3:
+            raise spice.SimulationError(
+                f"{name}: the VCO does not run at VCTRL = {grid[index]:.3f} V")
+        freqs.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    freqs = np.array(freqs)
+    if np.any(np.diff(freqs) <= 0):
+        raise spice.SimulationError(f"{name}: the VCO's frequency does not rise with VCTRL")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise spice.SimulationError(
+            f"{name}: the VCO spans {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz, "
+            f"not {target / 1e6:.1f} MHz")
+    return float(np.interp(target, freqs, grid))
+
+
+def loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length, supply=None):
+    """Run the loop from VCTRL = vctrl_start and return its waveform as a table.
+
+    codes is (coarse, fine, tc). supply is a PWL list of (time, volts) for the source,
+    which sits behind the host's 10 ohm and 100 pF; by default it holds vdd. The
+    operating point is taken with EN low, and EN rises 0.1 ns in, before the clamp can
+    pull VCTRL away from its initial value.
+    """
+    coarse, fine, tc = codes
+    if supply is None:
+        source = "vsupply supply 0 {vdd}"
+    else:
+        points = " ".join(f"{time:.4e} {volts:.4f}" for time, volts in supply)
+        source = f"vsupply supply 0 pwl({points})"
+    deck = f"""Loop run {name}
+{header}{conditions(temp, vdd)}
+.include {ROOT}/design/omega_timebase.spice
+{source}
+rsupply supply vdd 10
+cdecouple vdd 0 100p
+xdut vdd 0 ibias en tc0 tc1 tc2 tc3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 fout omega_timebase
+cfout fout 0 100f
+ben en_drive 0 v = v(vdd) * min(max((time - 0.1n) / 0.1n, 0), 1)
+ren en_drive en 1k
+bbias 0 ibias i = 1u
+rbias ibias 0 100meg
+{code_sources(coarse, fine, tc)}
+.ic v(xdut.vctrl)={vctrl_start:.4f}
+.option reltol=1e-3 trtol=1 klu
+.control
+set num_threads=1
+save v(fout) v(xdut.vctrl) v(vdd) v(supply)
+tran 0.5n {length:.4e}
+set wr_singlescale
+set wr_vecnames
+let fout = v(fout)
+let vctrl = v(xdut.vctrl)
+let vdd = v(vdd)
+let source = v(supply)
+let isupply = (v(supply) - v(vdd)) / 10
+wrdata {name}.txt fout vctrl vdd source isupply
+.endc
+.end
+"""
+    spice.run(deck, folder, name)
+    return read_table(os.path.join(folder, f"{name}.txt"),
+                      ["time", "fout", "vctrl", "vdd", "source", "isupply"])
+
+
+def start_near_lock(header, folder, label, temp, vdd, codes):
+    """VCTRL at which the VCO runs at the lock frequency of these codes."""
+    coarse, fine, tc = codes
+    period = lock_period(header, folder, f"period_{label}", temp, vdd, coarse, fine, tc)
+    return vctrl_for(header, folder, f"vco_{label}", temp, vdd, 1.0 / period)
+
+
+def corner():
+    """Folder, corner temperature, supply and process that signoff gives a command bench."""
+    folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    spiceinit(folder)
+    return (folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
+            os.environ["SIGNOFF_PROCESS"])
