@@ -50,7 +50,7 @@ def capacitances(header, folder, name, temp, vdd, tc, points):
             "ven en 0 {vdd}",
             "ibias 0 ibias 1u",
             "xrc vdd 0 vc rst_b dchg rc_network",
-            "xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 cap_dac",
+            "xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 rst_b cap_dac",
             "xdiv vdd 0 vr tc0 tc1 tc2 tc3 tc_divider",
             "xota vdd 0 inp inn out ibias ota",
             "xint vdd 0 vc vr int int_b en inp inn out vctrl integrator",

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Integrator switches, C_INT and enable clamp} 0 -260 0 0 0.4 0.4 {}
+T {Integrator switches, C_INT and enable clamp with its buffer} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=VC}
@@ -16,91 +16,166 @@ C {opin.sym} -300 280 0 0 {name=p8 lab=INP}
 C {opin.sym} -300 320 0 0 {name=p9 lab=INN}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=OUT}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=VCTRL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSCN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VC}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INT}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INP}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {V_C to INP during INT} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 30 0 0 {name=l5 lab=VC}
+T {V_C onto INN during INT} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSCP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=INN}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=INT_B}
-C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=INP}
+C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VC}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VDD}
-T {equal N and P widths cancel injection} 220 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MSRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {equal N and P, minimum size} 220 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MSRN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VR}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=INT_B}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=INP}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=INN}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
-T {V_R to INP outside INT} 480 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MSRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 30 0 0 {name=l13 lab=VR}
+T {V_R onto INN otherwise} 480 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MSRP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=INT}
-C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=INP}
+C {lab_pin.sym} 800 30 0 0 {name=l15 lab=VR}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VDD}
-T {matched to the V_C switch} 740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MINN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSPN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=VR}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VDD}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=INN}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=INT}
+C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
-T {always on, matches INP path} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MINP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=VR}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=INN}
+T {INP gets the same switches and kicks} 1000 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSPP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=INP}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=INT_B}
+C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=VR}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
-T {always on} 1260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=OUT}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=EN}
-C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=VCTRL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MSQN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=VR}
+C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=INT_B}
+C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=INP}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
-T {output switch, static while EN high} 1520 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 30 0 0 {name=l29 lab=OUT}
-C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=EN_B}
-C {lab_pin.sym} 1840 -30 0 0 {name=l31 lab=VCTRL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MSQP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=INP}
+C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=INT}
+C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=VR}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VDD}
-T {output switch} 1780 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l33 lab=EN_B}
-C {lab_pin.sym} -20 260 0 0 {name=l34 lab=EN}
-C {lab_pin.sym} 20 290 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 260 0 0 {name=l36 lab=VSS}
-T {EN inverter} -40 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 290 0 0 {name=l37 lab=EN_B}
-C {lab_pin.sym} 240 260 0 0 {name=l38 lab=EN}
-C {lab_pin.sym} 280 230 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 280 260 0 0 {name=l40 lab=VDD}
-T {EN inverter} 220 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MK1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 230 0 0 {name=l41 lab=VCTRL}
-C {lab_pin.sym} 500 260 0 0 {name=l42 lab=EN_B}
-C {lab_pin.sym} 540 290 0 0 {name=l43 lab=MID}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MON l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 230 0 0 {name=l41 lab=OUT}
+C {lab_pin.sym} 500 260 0 0 {name=l42 lab=EN}
+C {lab_pin.sym} 540 290 0 0 {name=l43 lab=VCTRL}
 C {lab_pin.sym} 540 260 0 0 {name=l44 lab=VSS}
-T {clamp, reverse biased while EN high} 480 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 230 0 0 {name=l45 lab=MID}
+T {output switch, closed while EN is high; see doc/failures/integrator_offset_weight.rst} 480 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MOP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 230 0 0 {name=l45 lab=VCTRL}
 C {lab_pin.sym} 760 260 0 0 {name=l46 lab=EN_B}
-C {lab_pin.sym} 800 290 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 800 260 0 0 {name=l48 lab=VSS}
-T {clamp} 740 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 0 {name=l49 lab=MID}
-C {lab_pin.sym} 1020 260 0 0 {name=l50 lab=EN_B}
-C {lab_pin.sym} 1060 230 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 1060 260 0 0 {name=l52 lab=VDD}
-T {lifts MID to VDD so MK1 sees negative Vgs} 1000 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=CINT model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 230 0 0 {name=l53 lab=VCTRL}
-C {lab_pin.sym} 1300 290 0 0 {name=l54 lab=VDD}
-T {1.5 pF, to VDD so VCTRL follows supply steps; 0.75 pF overshot at tt} 1260 320 0 0 0.2 0.2 {}
-C {capa.sym} 1560 260 0 0 {name=CW1 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1560 230 0 0 {name=l55 lab=EN_B}
-C {lab_pin.sym} 1560 290 0 0 {name=l56 lab=VSS}
-C {capa.sym} 1820 260 0 0 {name=CW2 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1820 230 0 0 {name=l57 lab=MID}
-C {lab_pin.sym} 1820 290 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 800 290 0 0 {name=l47 lab=OUT}
+C {lab_pin.sym} 800 260 0 0 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 230 0 0 {name=l57 lab=EN_B}
+C {lab_pin.sym} 1540 260 0 0 {name=l58 lab=EN}
+C {lab_pin.sym} 1580 290 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 1580 260 0 0 {name=l60 lab=VSS}
+T {EN inverter} 1520 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 260 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 230 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1800 260 0 0 {name=l62 lab=EN}
+C {lab_pin.sym} 1840 290 0 0 {name=l63 lab=EN_B}
+C {lab_pin.sym} 1840 260 0 0 {name=l64 lab=VDD}
+T {EN inverter} 1780 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MK1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l65 lab=VCTRL}
+C {lab_pin.sym} -20 520 0 0 {name=l66 lab=EN_B}
+C {lab_pin.sym} 20 550 0 0 {name=l67 lab=PARK}
+C {lab_pin.sym} 20 520 0 0 {name=l68 lab=VSS}
+T {clamp; PARK keeps its Vds near zero} -40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 490 0 0 {name=l69 lab=PARK}
+C {lab_pin.sym} 240 520 0 0 {name=l70 lab=EN_B}
+C {lab_pin.sym} 280 550 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 280 520 0 0 {name=l72 lab=VSS}
+T {clamp} 220 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MBR l=80u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 490 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 500 520 0 0 {name=l74 lab=EN_B}
+C {lab_pin.sym} 540 550 0 0 {name=l75 lab=BN}
+C {lab_pin.sym} 540 520 0 0 {name=l76 lab=VDD}
+T {buffer bias, 50 to 100 nA, off with EN low} 480 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MBN l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 490 0 0 {name=l77 lab=BN}
+C {lab_pin.sym} 760 520 0 0 {name=l78 lab=BN}
+C {lab_pin.sym} 800 550 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 800 520 0 0 {name=l80 lab=VSS}
+T {bias diode} 740 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MBT l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 0 {name=l81 lab=BT}
+C {lab_pin.sym} 1020 520 0 0 {name=l82 lab=BN}
+C {lab_pin.sym} 1060 550 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1060 520 0 0 {name=l84 lab=VSS}
+T {buffer tail} 1000 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MB1 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 490 0 0 {name=l85 lab=BX}
+C {lab_pin.sym} 1280 520 0 0 {name=l86 lab=PARK}
+C {lab_pin.sym} 1320 550 0 0 {name=l87 lab=BT}
+C {lab_pin.sym} 1320 520 0 0 {name=l88 lab=VSS}
+T {36 um2 for about 1 mV of buffer offset} 1260 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MB2 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 490 0 0 {name=l89 lab=BY}
+C {lab_pin.sym} 1540 520 0 0 {name=l90 lab=VCTRL}
+C {lab_pin.sym} 1580 550 0 0 {name=l91 lab=BT}
+C {lab_pin.sym} 1580 520 0 0 {name=l92 lab=VSS}
+T {matched to MB1} 1520 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 520 0 0 {name=MBL1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 490 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 1800 520 0 0 {name=l94 lab=BX}
+C {lab_pin.sym} 1840 550 0 0 {name=l95 lab=BX}
+C {lab_pin.sym} 1840 520 0 0 {name=l96 lab=VDD}
+T {buffer load} 1780 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MBL2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} -20 780 0 0 {name=l98 lab=BX}
+C {lab_pin.sym} 20 810 0 0 {name=l99 lab=BY}
+C {lab_pin.sym} 20 780 0 0 {name=l100 lab=VDD}
+T {matched to MBL1} -40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MBO l=10u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 750 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 240 780 0 0 {name=l102 lab=BY}
+C {lab_pin.sym} 280 810 0 0 {name=l103 lab=PARK}
+C {lab_pin.sym} 280 780 0 0 {name=l104 lab=VDD}
+T {twice the load's current, so BY sits where BX does} 220 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MBS l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 750 0 0 {name=l105 lab=PARK}
+C {lab_pin.sym} 500 780 0 0 {name=l106 lab=BN}
+C {lab_pin.sym} 540 810 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 540 780 0 0 {name=l108 lab=VSS}
+T {output sink} 480 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=CC model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 750 0 0 {name=l109 lab=BY}
+C {lab_pin.sym} 780 810 0 0 {name=l110 lab=PARK}
+T {Miller, 54 fF} 740 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=CP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 750 0 0 {name=l111 lab=PARK}
+C {lab_pin.sym} 1040 810 0 0 {name=l112 lab=VSS}
+T {150 fF, holds PARK against the switch kicks} 1000 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CINT model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 750 0 0 {name=l113 lab=VCTRL}
+C {lab_pin.sym} 1300 810 0 0 {name=l114 lab=VSS}
+T {0.27 pF, 0.32 to 0.38 pF on VCTRL with the buffer's gate; g 0.25 to 0.7} 1260 840 0 0 0.2 0.2 {}
+C {capa.sym} 1820 780 0 0 {name=CW2 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 1820 750 0 0 {name=l117 lab=EN_B}
+C {lab_pin.sym} 1820 810 0 0 {name=l118 lab=VSS}
+C {capa.sym} 0 1040 0 0 {name=CW3 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 0 1010 0 0 {name=l119 lab=PARK}
+C {lab_pin.sym} 0 1070 0 0 {name=l120 lab=VSS}
+C {capa.sym} 260 1040 0 0 {name=CW4 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 260 1010 0 0 {name=l121 lab=BN}
+C {lab_pin.sym} 260 1070 0 0 {name=l122 lab=VSS}
+C {capa.sym} 520 1040 0 0 {name=CW5 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 520 1010 0 0 {name=l123 lab=BT}
+C {lab_pin.sym} 520 1070 0 0 {name=l124 lab=VSS}
+C {capa.sym} 780 1040 0 0 {name=CW6 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 780 1010 0 0 {name=l125 lab=BX}
+C {lab_pin.sym} 780 1070 0 0 {name=l126 lab=VSS}
+C {capa.sym} 1040 1040 0 0 {name=CW7 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 1040 1010 0 0 {name=l127 lab=BY}
+C {lab_pin.sym} 1040 1070 0 0 {name=l128 lab=VSS}

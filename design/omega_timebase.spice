@@ -3,7 +3,7 @@
 
 * reference, RC network and trim
 xrc VDD VSS VC RST_B DCHG rc_network
-xdac VC VSS F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 cap_dac
+xdac VC VSS F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 RST_B cap_dac
 xdiv VDD VSS VR TC0 TC1 TC2 TC3 tc_divider
 
 * integrator
@@ -11,7 +11,7 @@ xota VDD VSS INP INN OUT IBIAS ota
 xint VDD VSS VC VR INT INT_B EN INP INN OUT VCTRL integrator
 
 * oscillator and phases
-xvco VDD VSS VCTRL EN CK vco
+xvco VDD VSS VCTRL EN IBIAS CK vco
 xphase VDD VSS CK EN RST_B DCHG INT INT_B FOUT phase_gen
 
 * estimated wire loads, dropped once the core is extracted

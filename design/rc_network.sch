@@ -53,7 +53,7 @@ C {lab_pin.sym} 500 230 0 0 {name=l28 lab=VSS}
 C {capa.sym} 600 200 0 0 {name=CW3 m=1 value=2f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 600 170 0 0 {name=l29 lab=dchg_g}
 C {lab_pin.sym} 600 230 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=C0 model=cap_cmim w=15.795e-6 l=15.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=C0 model=cap_cmim w=15.13e-6 l=15.13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 0 {name=l31 lab=VC}
 C {lab_pin.sym} 700 -170 0 0 {name=l32 lab=VSS}
 T {fixed part of C0, sets the nominal coarse code} 730 -210 0 0 0.2 0.2 {}

@@ -2,7 +2,8 @@ Design review of the plan
 =========================
 
 The plan was reviewed before any circuit work by readers who had only the
-specification and the plan. Each finding below came with a failing case worked
+specification and the plan, and again after the first loop ran at every
+corner (R12 onwards). Each finding below came with a failing case worked
 through by hand on the kit's numbers. The table keeps what was found, how the
 plan changed and which test or run in this project covers it now. "Open" means
 that the run is not built yet and stands in signoff/pending.
@@ -107,3 +108,127 @@ that the run is not built yet and stands in signoff/pending.
      - minor
      - count_valid and busy status bits.
      - Open: the test controller's bench case that stops FOUT during a gate.
+
+Second round
+------------
+
+The second round came from reading the first loop's results at every
+corner (R12 to R18 and R24) and from a review of the revised plan (R19 to
+R23). R13 is also a case filed against the plan's FOUT interface. Note that
+R13 reverses R1's input order: f now rises with VCTRL, so V_C goes to the
+OTA's inverting input during INT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The VCO needed VCTRL = 0.263 V for 40 MHz at slow_cold and 0.932 V at
+       fast_hot, while the OTA kept every device saturated with 50 mV to
+       spare only from 0.47 to 0.77 V at slow_cold and nowhere at fast_hot.
+       supply_sensitivity read 2.02 %/V at slow_cold.
+     - serious
+     - VCO referenced to VSS (NMOS transconductor mirrored into the ring's
+       PMOS source), 40 MHz point between 0.35 V and VDD - 0.35 V. OTA
+       cascodes biased for 0.25 V to VDD - 0.25 V.
+     - ota_dc (out_low_v, out_high_v) and vco_tune at every corner and
+       crossing; supply bench at every corner.
+   * - R13
+     - With VCTRL at ground the old VCO ran at its fastest, so FOUT started
+       at 20 to 25 MHz and stayed above 10 MHz for about 1 us. Logic timed
+       for 10 MHz got 40 to 50 ns cycles.
+     - serious
+     - f rises with VCTRL and the ring has a floor of 15 to 25 MHz, so FOUT
+       rises to lock from below. Logic on FOUT is timed for 20 MHz.
+     - Own row fout_peak (lock.fout_peak_pct, 0.5% at every corner). The
+       test controller's 20 MHz constraint comes with the controller.
+   * - R14
+     - Supply sensitivity of 1.34 %/V at tt against 0.9 %/V budgeted, while
+       the rc_frame bench explained 0.12 %/V. The supply plateaus were not
+       settled (the 1.08 V plateau still moved 0.05% per us).
+     - serious
+     - Loop gain of 0.25 to 0.7 per frame, each plateau's own drift printed,
+       and a table of each block's share measured in the loop's conditions.
+     - supply bench (sens_pct_per_v and drift per plateau) at every corner;
+       doc/supply_shares.rst.
+   * - R15
+     - The capacitance-ratio prediction left f0 at -0.68% at fast_hot, so
+       temp_error read -0.87% with a temperature span of only 0.19%.
+     - serious
+     - The search corrects its prediction once from a second locked run.
+     - trim bench, search_f0_err_pct within 0.1% at every corner.
+   * - R16
+     - Off bottom plates of the DAC settled through leakage, and FOUT still
+       drifted by 0.003 to 0.008% per us after lock.
+     - serious
+     - Every DAC node has a DC path in both states.
+     - Own row lock_drift (lock.drift_pct_per_us, 0.001%/us at every
+       corner); dac_settle bench.
+   * - R17
+     - CI took 95 minutes and about 8 CPU-hours on 8 cores, which a 2-core
+       machine can't land in 120 minutes.
+     - serious
+     - About 200 us of loop in all, faster settings checked against
+       reltol = 1e-4, planted faults on short rows.
+     - .ci/run prints its wall and CPU time, recorded in the README;
+       doc/simulator_settings.rst.
+   * - R18
+     - The trim bench used TC code 8 at every corner, while the specification
+       fixes the TC code per process lot.
+     - serious
+     - A table of TC codes per process corner in design/nominal_codes.spice,
+       chosen from block characterization.
+     - The trim bench reads the table.
+   * - R19
+     - Lock, power-up, supply and trim runs came to about 270 us of loop,
+       3.0 to 3.75 CPU-hours before block benches.
+     - serious
+     - One 20 us lock run from power-up per corner for lock_time and startup,
+       supply in three 4 us plateaus, trim runs of 4 us, current 6 us.
+     - .ci/run's CPU time.
+   * - R20
+     - At slow_cold with g = 0.7 and a 5 MHz floor, one frame of slewing
+       moved the ring 32 MHz while lock was 28 MHz away, so it landed 8%
+       past lock.
+     - serious
+     - Floor of 15 to 25 MHz, and I_slew x T_floor / C_INT below
+       (f_lock - f_floor) / K_VCO at every corner.
+     - fout_peak and loop_stability at every corner; the slew check in
+       doc/blocks/integrator.rst.
+   * - R21
+     - The 40 MHz point may move only 0.33 V inside the OTA's range, while the
+       first VCO's gate drive spread 0.43 V over the corners.
+     - serious
+     - Floor from a copy of IBIAS, the transconductor's V_GS cancelled by a
+       matched diode-connected device, and the top of the range tied to the
+       code-0 lock frequency of each corner.
+     - vco_tune prints the 40 MHz point at every corner and crossing.
+   * - R22
+     - At fast_hot 0.05 fC of parking charge a frame is 0.08% of f, and the
+       measured 0.361 nA of leakage onto VCTRL another 0.058%. Neither is
+       there at the 27 C trim.
+     - serious
+     - 0.015 fC a frame and 0.15 nA at fast_hot, the EN clamp's inner node
+       held near VCTRL.
+     - integrator_park at -40, 27 and 105 C at every corner.
+   * - R23
+     - A 16 us run with a 5 us band test can only show lock within 11 us of
+       EN.
+     - minor
+     - The 20 us run reaches 12 us after EN, written down as the bench's
+       reach. A slower design must lengthen the run.
+     - lock bench; the README states its reach.
+   * - R24
+     - The OTA's output stayed on C_INT for the whole frame, so its offset
+       counted four times (5.3 times with C0's charge sharing). A 1 mV source
+       at INP moved FOUT by 1.27%, and the offset's drift over temperature
+       survives the 27 C trim.
+     - serious
+     - The OTA's output is connected to C_INT in INT only.
+     - Own rows ota_offset and ota_offset_drift (30 samples at every corner);
+       population bench with the model.

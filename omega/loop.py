@@ -85,7 +85,7 @@ rrst rst_drive rst_b 1k
 vdchg dchg_drive 0 pwl(0 0 40n 0 40.1n {{vdd}})
 rdchg dchg_drive dchg 1k
 xrc vdd 0 vc rst_b dchg rc_network
-xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 cap_dac
+xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 rst_b cap_dac
 xdiv vdd 0 vr tc0 tc1 tc2 tc3 tc_divider
 cw_vc vc 0 10f
 cw_vr vr 0 10f

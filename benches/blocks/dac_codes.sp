@@ -4,15 +4,33 @@
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 10
 
-* C0: rc_network plus cap_dac, wire and integrator switch loads
+* C0: rc_network plus cap_dac, wire and integrator switch loads, RST_B high
 xrc vdd 0 vc rst dch rc_network
 rrst vdd rst 1k
 vdch dchs 0 0
 rdch dchs dch 1k
-xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 cap_dac
+xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 rstb cap_dac
 cwire vc 0 10f
 cint vc 0 5f
-vc vc 0 dc {vdd/2} ac 1
+vc vc 0 dc {0.75*vdd} ac 1
+rrstb vdd rstb 1k
+
+* In the loop each reset leaves the DAC's plates and fx at V_C, and they float through the
+* discharge. 100 Mohm from each to VC gives the operating point that bias, where a plate left
+* alone would sit wherever its leakage took it, and costs nothing at 10 MHz. VC sits at
+* 0.75 VDD, the middle of the discharge.
+rbias5 xdac.cb5 vc 100meg
+rbias6 xdac.cb6 vc 100meg
+rbias7 xdac.cb7 vc 100meg
+rbias8 xdac.cb8 vc 100meg
+rbias9 xdac.cb9 vc 100meg
+rbias10 xdac.cb10 vc 100meg
+rbiasx xdac.fx vc 100meg
+rbiasf0 xdac.fb0 vc 100meg
+rbiasf1 xdac.fb1 vc 100meg
+rbiasf2 xdac.fb2 vc 100meg
+rbiasf3 xdac.fb3 vc 100meg
+rbiasf4 xdac.fb4 vc 100meg
 
 * code pins through 1 k
 vf0 g0 0 0
@@ -50,6 +68,8 @@ cvr vr 0 10f
 
 .control
 set num_threads=1
+* 1 Tohm on every node, or the operating point fails at -40 C on the DAC's floating nets
+option rshunt=1e12
 setplot new
 set store = $curplot
 let nominal = 22

@@ -27,12 +27,26 @@ rrstr vdd rstr 1k
 rdchr vdd dchr 1k
 
 * C0: rc_network in hold plus cap_dac at coarse 22, fine 16, wire and switch loads
+* The DAC's plates and fx are held at VC through 100 Mohm, the bias that the reset
+* gives them in the loop, and VC sits at 0.75 VDD, the middle of the discharge.
 xrcc vdd 0 vcc rstc 0 rc_network
 rrstc vdd rstc 1k
-xdac vcc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 cap_dac
+xdac vcc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 rstc cap_dac
 cwire vcc 0 10f
 cint vcc 0 5f
-vcc vcc 0 dc {vdd/2} ac 1
+vcc vcc 0 dc {0.75*vdd} ac 1
+rbias5 xdac.cb5 vcc 100meg
+rbias6 xdac.cb6 vcc 100meg
+rbias7 xdac.cb7 vcc 100meg
+rbias8 xdac.cb8 vcc 100meg
+rbias9 xdac.cb9 vcc 100meg
+rbias10 xdac.cb10 vcc 100meg
+rbiasx xdac.fx vcc 100meg
+rbiasf0 xdac.fb0 vcc 100meg
+rbiasf1 xdac.fb1 vcc 100meg
+rbiasf2 xdac.fb2 vcc 100meg
+rbiasf3 xdac.fb3 vcc 100meg
+rbiasf4 xdac.fb4 vcc 100meg
 rf0 f0 0 1k
 rf1 f1 0 1k
 rf2 f2 0 1k
@@ -47,6 +61,8 @@ rf10 f10 0 1k
 
 .control
 set num_threads=1
+* 1 Tohm on every node, or the operating point fails at -40 C on the DAC's floating nets
+option rshunt=1e12
 setplot new
 set store = $curplot
 let temps = vector(3)
@@ -122,6 +138,10 @@ while code < 16
   let r2k = r2[code]/1000
   echo "r2_code{$&code}_kohm = $&r2k"
   echo "alpha_t_code{$&code}_ppm = $&alpha"
+  let fm40 = 100*(tvco[16 + code]/tvco[code] - 1)
+  let f105 = 100*(tvco[16 + code]/tvco[32 + code] - 1)
+  echo "f_m40c_code{$&code}_pct = $&fm40"
+  echo "f_105c_code{$&code}_pct = $&f105"
   if code = 0
     let a0 = alpha
   end

@@ -8,16 +8,16 @@ Rsup sup vdd 10
 Ib vdd ib 1u
 Rib vdd ib 100Meg
 
-* V_R through the divider's impedance, V_C through a held 1 pF node
+* V_R through the divider's impedance, V_C through a held 0.8 pF node
 Vref ref 0 {vr}
 Rvr ref vr 50k
 Cvr vr 0 10f
 Vsign refc ref 0
 Rvc refc vc 50k
-Cc0 vc 0 1p
+Cc0 vc 0 0.8p
 Cvc vc 0 10f
 
-* phases: INT high for 25 ns of every 100 ns frame, as phase_gen makes it
+* phases: INT high for 25 ns of every 100 ns frame, from standard-cell inverters
 Vph ph 0 pulse(0 {vdd} 20n 0.1n 0.1n 24.9n 100n)
 Xdrv1 intb ph vdd 0 sg13g2_inv_1
 Xdrv2 int intb vdd 0 sg13g2_inv_1
@@ -28,65 +28,124 @@ Cintb intb 0 10f
 Ren sup en 1k
 Cen en 0 10f
 
-* VCTRL wire and VCO gate load
+* VCTRL wire and VCO gate load, and a test current to measure the node's capacitance
 Cvctrl vctrl 0 10f
-Cvco vctrl vdd 20f
+Cvco vctrl 0 20f
+Ical 0 vctrl pulse(0 0 200n 1n 1n 1u 10u)
 
-Xota vdd 0 inp inn out ib ota
+* offset source in series with the OTA's INP, zero except in its own run
+Voffset inp_ota inp 0
+Xota vdd 0 inp_ota inn out ib ota
 Xint vdd 0 vc vr int intb en inp inn out vctrl integrator
 
 .ic v(vctrl)={vdd/2}
 
 .control
 set num_threads=1
-save v(vctrl) v(sup) @n.xint.xmk1.nsg13_lv_nmos[ids]
-* C_INT plus the 30 fF VCTRL load, in the const plot so every run sees it
-let cint = 1.528e-12
+save v(vctrl) v(sup)
 
-* leakage at the corner's temperature, INT held low
+* VCTRL capacitance from a 10 nA, 1 us step with INT held low
 alter @vph[pulse] = [ 0 0 20n 0.1n 0.1n 24.9n 100n ]
-tran 1n 1.2u
-meas tran vctrl_begin_v find v(vctrl) at=195n
-meas tran vctrl_end_v find v(vctrl) at=1195n
-let leak = -(vctrl_end_v - vctrl_begin_v) * cint / 1u * 1e9
-meas tran clamp_a find @n.xint.xmk1.nsg13_lv_nmos[ids] at=1195n
-let clamp_na = clamp_a * 1e9
-echo "leak_na = $&leak"
-echo "clamp_leak_na = $&clamp_na"
+tran 1n 1.3u
+meas tran v_a find v(vctrl) at=195n
+meas tran v_b find v(vctrl) at=1195n
 let level = v(sup)[0]
 set high = $&level
+alter @ical[pulse] = [ 0 10n 200n 1n 1n 1u 10u ]
+tran 1n 1.3u
+meas tran v_c find v(vctrl) at=195n
+meas tran v_d find v(vctrl) at=1195n
+alter @ical[pulse] = [ 0 0 200n 1n 1n 1u 10u ]
+let cap = 10n * 1u / ((v_d - v_c) - (tran1.v_b - tran1.v_a))
+set cvctrl = $&cap
+let cap_pf = cap * 1e12
+echo "cvctrl_pf = $&cap_pf"
 
-* loop sign: V_C 10 mV above V_R must raise VCTRL
+* loop sign and gain: V_C 10 mV below V_R (a slow VCO) must raise VCTRL
 alter @vph[pulse] = [ 0 $high 20n 0.1n 0.1n 24.9n 100n ]
-alter vsign dc = 10m
-tran 1n 2.4u
-meas tran vctrl_begin_v find v(vctrl) at=395n
-meas tran vctrl_end_v find v(vctrl) at=2395n
-let sign_fc = (vctrl_end_v - vctrl_begin_v) * cint / 20 * 1e15
-let sign_ok = sign_fc gt 0
-echo "sign_charge_fc = $&sign_fc"
+alter vsign dc = -10m
+tran 0.1n 1.22u
+meas tran v_a find v(vctrl) at=410n
+meas tran v_b find v(vctrl) at=1210n
+let sign = (v_b - v_a) * $cvctrl / 8 * 1e15
+let sign_ok = sign gt 0
+echo "sign_charge_fc = $&sign"
 echo "sign_ok = $&sign_ok"
+set q_sign = $&sign
 
-* parked charge at zero input over temperature
+* a 1 mV offset in series with INP against the same 1 mV on V_C
 alter vsign dc = 0
+tran 0.1n 1.22u
+meas tran v_a find v(vctrl) at=410n
+meas tran v_b find v(vctrl) at=1210n
+let zero = (v_b - v_a) * $cvctrl / 8 * 1e15
+set q_zero = $&zero
+alter voffset dc = 1m
+tran 0.1n 1.22u
+meas tran v_a find v(vctrl) at=410n
+meas tran v_b find v(vctrl) at=1210n
+let offset = (v_b - v_a) * $cvctrl / 8 * 1e15
+let weight = (offset - $q_zero) / (($q_sign - $q_zero) / 10)
+echo "offset_weight = $&weight"
+alter voffset dc = 0
+
+* slew: V_C at ground, so the OTA delivers its largest current during INT
+let vneg = -v(sup)[0] / 2
+alter vsign dc = $&vneg
+tran 0.1n 0.62u
+meas tran v_a find v(vctrl) at=410n
+meas tran v_b find v(vctrl) at=510n
+let slew = (v_b - v_a) * $cvctrl / 25n * 1e9
+echo "slew_current_na = $&slew"
+alter vsign dc = 0
+alter @vph[pulse] = [ 0 0 20n 0.1n 0.1n 24.9n 100n ]
+
+* leakage onto VCTRL with INT held low, at each temperature
+set leak_worst = 0
+foreach celsius -40 27 105
+  set temp = $celsius
+  tran 1n 1.2u
+  meas tran v_a find v(vctrl) at=195n
+  meas tran v_b find v(vctrl) at=1195n
+  let leak = (v_b - v_a) * $cvctrl / 1u * 1e9
+  if abs(leak) gt abs($leak_worst)
+    set leak_worst = $&leak
+  end
+end
+echo "leak_na = $leak_worst"
+
+* charge per frame at zero input, frames 5 to 24
+* The INT edges get 10 ns windows from 2 ns before each edge; the rest of the
+* frame outside INT is the parked part.
+alter @vph[pulse] = [ 0 $high 20n 0.1n 0.1n 24.9n 100n ]
 set worst = 0
 foreach celsius -40 27 105
-  option temp = $celsius
-  let vctrl_begin_v = 0
-  let vctrl_end_v = 0
-  tran 1n 2.4u
-  meas tran vctrl_begin_v find v(vctrl) at=395n
-  meas tran vctrl_end_v find v(vctrl) at=2395n
-  let park = (vctrl_end_v - vctrl_begin_v) * cint / 20 * 1e15
-  let previous = $worst
-  if abs(park) gt abs(previous)
+  set temp = $celsius
+  tran 0.1n 2.42u
+  let phase = time - floor(time / 100n) * 100n
+  let edges = (phase ge 18n) * (phase lt 28n) + (phase ge 43n) * (phase lt 53n)
+  let outside = (phase ge 53n) + (phase lt 18n)
+  let slope = deriv(v(vctrl))
+  let slope_edges = slope * edges
+  let slope_outside = slope * outside
+  meas tran v_a find v(vctrl) at=410n
+  meas tran v_b find v(vctrl) at=2410n
+  meas tran dv_e integ slope_edges from=410n to=2410n
+  meas tran dv_o integ slope_outside from=410n to=2410n
+  let park = (v_b - v_a) * $cvctrl / 20 * 1e15
+  let park_edges = dv_e * $cvctrl / 20 * 1e15
+  let park_outside = dv_o * $cvctrl / 20 * 1e15
+  if abs(park) gt abs($worst)
     set worst = $&park
   end
   if $celsius lt 0
-    echo "park_charge_fc_m40 = $&park"
+    set name = m40
   else
-    echo "park_charge_fc_$celsius = $&park"
+    set name = $celsius
   end
+  echo "park_charge_fc_$name = $&park"
+  echo "park_edges_fc_$name = $&park_edges"
+  echo "park_outside_fc_$name = $&park_outside"
 end
 echo "park_charge_fc_worst = $worst"
 .endc

@@ -17,7 +17,7 @@ cdch dchg 0 10f
 
 * blocks at coarse 22, fine 16, TC 8
 xrc vdd 0 vc rst_b dchg rc_network
-xdac vc 0 lo lo lo lo hi lo hi hi lo hi lo cap_dac
+xdac vc 0 lo lo lo lo hi lo hi hi lo hi lo rst_b cap_dac
 xdiv vdd 0 vr lo lo lo hi tc_divider
 rhi vdd hi 1k
 rlo lo 0 1k
@@ -29,11 +29,25 @@ cvr vr 0 10f
 
 * C0 by AC on a static copy, at a fixed 0.9 V. DCHG is held high so that the
 * capacitance at R0's ground end, which never discharges through R0, is left out.
+* The DAC's plates and fx are held at VC through 100 Mohm, the bias that the reset
+* gives them in the loop.
 xrca vdd 0 vca vdd vdd rc_network
-xdaca vca 0 lo lo lo lo hi lo hi hi lo hi lo cap_dac
+xdaca vca 0 lo lo lo lo hi lo hi hi lo hi lo vdd cap_dac
 cvca vca 0 10f
 cinta vca 0 5f
 vca vca 0 dc 0.9 ac 1
+rbias5 xdaca.cb5 vca 100meg
+rbias6 xdaca.cb6 vca 100meg
+rbias7 xdaca.cb7 vca 100meg
+rbias8 xdaca.cb8 vca 100meg
+rbias9 xdaca.cb9 vca 100meg
+rbias10 xdaca.cb10 vca 100meg
+rbiasx xdaca.fx vca 100meg
+rbiasf0 xdaca.fb0 vca 100meg
+rbiasf1 xdaca.fb1 vca 100meg
+rbiasf2 xdaca.fb2 vca 100meg
+rbiasf3 xdaca.fb3 vca 100meg
+rbiasf4 xdaca.fb4 vca 100meg
 
 * copies of R0, R1 and R2 at TC 8, resistors only; keep them in step with the cells
 vr0 r0a 0 0.6
@@ -50,6 +64,8 @@ xrp0 r2f 0 0 rppd w=2e-6 l=2.202e-6 m=1 b=0
 
 .control
 set num_threads=1
+* 1 Tohm on every node, or the operating point fails at -40 C on the DAC's floating nets
+option rshunt=1e12
 setplot new
 set store = $curplot
 let supplies = vector(3)

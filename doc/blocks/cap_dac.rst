@@ -12,18 +12,47 @@ Design
 Every switched capacitor is a cap_cmim with its top plate on VC (or on the
 fine coupling node fx). Each bit has one bottom-plate net, switched to VSS by
 one minimum-length (0.13 um) NMOS with one 0.15 um finger for every cell of
-the bit. An off bit leaves its bottom plate floating, so it still adds its
-plates in series with the bottom-plate load (wire load, drain junction and
-gate overlap). Bits are sized so that the step they make, not their plate,
-is binary.
+the bit. Bits are sized so that the step they make, not their plate, is
+binary.
 
-The block contains 12 transistors, the 11 bit switches and MKEEP.
+An off bit's plate is reset every frame. While RST_B is low, a pair of
+minimum-length PMOS in series shorts each off cell: MT (gated by the bit)
+on the top-plate side and MR (gated by RST_B) on the plate side. The plate
+therefore starts each discharge at V_C, with no charge on the off cell,
+and follows VC down through the cell during DCHG. It ends the discharge
+about 0.05 V above V_C and never goes below VSS, so no junction is forward
+biased and nothing is left to settle through leakage. For an on bit MT is
+off, so the reset cannot fight the grounded plate. MPX (8 um PMOS) resets
+fx to VC in the same phase. RST_B is the cell's fourteenth port, taken
+from the phase generator as rc_network takes it.
+
+The n-wells of the coarse PMOS sit on VC and those of the fine section on
+fx, because cap_dac has no VDD pin. Each well is then the highest node its
+devices see, apart from the 0.05 V to 0.2 V by which an off plate or fx
+rises above it at the end of DCHG. In layout these wells will add their
+capacitance to substrate to VC and fx, a fixed load that the extracted
+netlist has to carry. MT and MR of one bit are drawn as a
+stacked pair that shares its middle diffusion, so the tie node between
+them (tc5 to tc10, tf0 to tf4) carries no wire load
+(doc/failures/dac_tie_node_load.rst).
+
+A reset only needs to set the DC level of these nodes. Their charge at the
+start of a discharge does not change the charge that C0 gives up, because a
+constant offset across a capacitor carries no current. So the reset
+devices are small, except MPX, which must move fx by about 0.2 V early
+in the reset phase. Its width was also chosen for the supply spread of the
+held V_C: its turn-off charge lifts V_C a little more at a high supply,
+which offsets most of what the plates' junctions and the DAC's leakage do
+at fast_hot (doc/failures/dac_fx_reset.rst).
+
+The block contains 34 transistors: the 11 bit switches, 22 reset PMOS and
+MPX.
 
 Coarse section
 ~~~~~~~~~~~~~~
 
-F5 switches one 1-LSB cell (2.83 um square, 12.47 fF of plate). F(5+b)
-switches 2^(b-1) identical 2-LSB cells (3.88 um by 3.885 um, 23.2 fF each),
+F5 switches one 1-LSB cell (2.868 um square, 12.8 fF of plate). F(5+b)
+switches 2^(b-1) identical 2-LSB cells (3.915 um by 3.92 um, 23.65 fF each),
 so F10 has 16 of them on the net cb10.
 
 .. list-table::
@@ -31,7 +60,7 @@ so F10 has 16 of them on the net cb10.
 
    * - Bit
      - Cells
-     - Switch (w, ng)
+     - NMOS, MT and MR (w, ng)
      - Wire load
    * - F5
      - 1 (1-LSB)
@@ -44,15 +73,15 @@ so F10 has 16 of them on the net cb10.
    * - F7
      - 2
      - 0.3 um, 2
-     - 4.1 fF
+     - 4.064 fF
    * - F8
      - 4
      - 0.6 um, 4
-     - 8.22 fF
+     - 8.19 fF
    * - F9
      - 8
      - 1.2 um, 8
-     - 16.47 fF
+     - 16.45 fF
    * - F10
      - 16
      - 2.4 um, 16
@@ -60,12 +89,11 @@ so F10 has 16 of them on the net cb10.
 
 The bottom-plate load does not scale with the MIM corner, so it has to
 follow the weight, or the carry steps grow at the cap corners
-(doc/failures/dac_cap_corner_dnl.rst). We give each bit 2 fF of wire load
-per 2-LSB cell, as if every cell still had its own switch and wire. The
-fingers of one switch share their drains, though, and a 16-finger switch
-has about 0.06 fF less junction per cell than 16 single switches. The wire
-loads of F7 to F10 carry that difference on top of the 2 fF per cell, so
-every cell sees the same load as before (doc/failures/dac_finger_junction.rst).
+(doc/failures/dac_cap_corner_dnl.rst). Each cell gets one finger of each
+device on its plate and 2 fF of wire load. The fingers of one device share
+their drains, so the wire loads of F7 to F9 are trimmed to keep every cell
+at the load of a single finger (doc/failures/dac_finger_junction.rst). The
+trim was refitted for the plates' new bias at V_C and for MR's junction.
 When the layout is extracted, the real bottom-plate load per cell has to
 match across the bits in the same way.
 
@@ -75,34 +103,27 @@ scale with the corner, and one large plate would have far less edge than 16
 unit cells. Separate unit cells also give the layout the array it needs for
 matching.
 
-The LSB is 10.62 fF at VC, and the span from code 0 to 63 is 669 fF. With
-rc_network's fixed part, code 0 gives about f0 x 1.31 and code 63 about
-f0 x 0.70, where f0 is the frequency at code 22.
+The LSB is 10.77 fF at VC at tt, and the span from code 0 to 63 is about 680 fF.
+The cells have about 1.8% more area than in the first cut, and
+rc_network's fixed capacitor smaller, because the reset devices added about
+10 fF to C0 and the range had fallen to -29.7/+29.4% at fast_hot.
 
 Fine section
 ~~~~~~~~~~~~
 
 The fine section uses the same scheme at a smaller size. F0 switches one
-cell of 1.155 um square (2.19 fF) and F(b) switches 2^(b-1) cells of
-1.485 um square (3.55 fF), with the same switch widths and wire loads as F5
-to F9 in the table above. The cells sit on fx, which reaches VC through CCPL
-(921 fF). CSH (456 fF) shunts fx to VSS. A fine LSB changes the capacitance
-on fx by 1.10 fF, and CCPL/(CCPL + CSH + the cells) = 0.66 scales it by 0.43
-on its way to VC, which gives 0.47 fF (0.048% of f). The fine steps shrink
-as fx gains capacitance. With 1.4 pF on fx, the smallest step is 6% below
-the first, and the 31 steps add up to 1.35 coarse LSBs.
+cell (2.27 fF) and F(b) switches 2^(b-1) cells (3.62 fF), with the same device widths as F5 to F9 and wire
+loads of 2, 2, 4.1, 8.22 and 16.47 fF. F0 is 1.1797 um square and F1 to F4
+1.5025 um square in the schematic. The cells sit on fx, which reaches VC
+through CCPL (921 fF). CSH (456 fF) shunts fx to VSS. A fine LSB reaches VC
+as about 0.45 fF at tt (0.045% of f). The fine steps shrink as fx gains
+capacitance, by about 5% over the 31 steps.
 
-fx has no DC path of its own, so MKEEP (0.15 um NMOS, gate on VSS) gives it
-one. MKEEP never turns on.
-
-Hazard: an off bottom plate follows VC down by about 0.6 V in DCHG. If it
-starts the frame near 0 V, it goes below VSS and the off switch conducts in
-reverse, which adds part of that bit to C0. Over many frames the plates
-should settle where this reverse current balances the switch leakage, a few
-tens of mV below VSS at the end of DCHG (an estimate, not simulated), so
-only the first frames after power-up are affected. The rc_frame bench
-starts with C0 discharged, so that the plates start high and this does not
-occur.
+F0's cell is sized for half of F1's weight at slow_cold, where the fine
+steps are largest in % of f. A small cell tracks the MIM corner less well
+than a large one (its fixed plate load is a larger share), so F0 is about
+3% light at tt and 4% light at fast_hot, which costs a little of the fine
+range but keeps the first step under 0.05% at slow_cold.
 
 Ports
 -----
@@ -125,26 +146,30 @@ Ports
    * - F5 to F10
      - input
      - coarse code, F10 the MSB, high adds capacitance
+   * - RST_B
+     - input
+     - reset phase from the phase generator, low shorts the off cells and ties fx to VC
 
 Results
 -------
 
 All figures come from the schematic netlist with ``signoff sim
 signoff/omega_timebase.toml dac_codes --corner CORNER``, run once for each
-of tt, slow_cold and fast_hot (about 3.5 s per corner). The VC capacitance
-is measured by AC at every coarse code (fine 0) and every fine code
-(coarse 22), with rc_network in the hold and the 10 fF wire and 5 fF switch
-loads on VC. f = 1/(4 (R0 + R_on) C0 ln(1 + x)) uses
-R0 + R_on and x from the same deck. C0 is the capacitance that discharges
-through R0, with the lock point moved by the rbot charge sharing
-(doc/blocks/rc_network.rst), so f matches what the loop does. The plain
-formula with the whole hold capacitance is printed as f_plain_nominal_mhz.
+of tt, slow_cold and fast_hot (about 15 s per corner). The VC capacitance
+is measured by AC at 10 MHz at every coarse code (fine 0) and every fine
+code (coarse 22), with rc_network in the hold, RST_B high and the 10 fF
+wire and 5 fF switch loads on VC. VC sits at 0.75 VDD, the middle of the
+discharge, and the DAC's plates and fx are tied to VC through 100 Mohm, the
+bias that the reset gives them (doc/failures/dac_plate_bias.rst).
+f = 1/(4 (R0 + R_on) C0 ln(1 + x)) uses R0 + R_on and x from the same deck.
+C0 is the capacitance that discharges through R0, with the lock point moved
+by the rbot charge sharing (doc/blocks/rc_network.rst), so f matches what
+the loop does. The plain formula with the whole hold capacitance is printed
+as f_plain_nominal_mhz.
 
-The AC runs at 10 MHz rather than 1 MHz. At fast_hot and zero Vds a
-0.15 um off switch conducts enough that, at 1 MHz, it partly grounds the
-bottom plate of an off fine cell, and the fine LSB read 20% low. The discharge
-itself lasts 25 ns and the bottom plates spend it well away from zero Vds,
-so 10 MHz is closer to what the circuit sees (doc/failures/dac_ac_leakage.rst).
+The AC runs at 10 MHz rather than 1 MHz, because at fast_hot a 0.15 um off
+switch conducts enough at 1 MHz to partly ground the plate of an off fine
+cell (doc/failures/dac_ac_leakage.rst).
 
 Step figures are in % of f at the code where the step occurs. Fine steps are
 at the nominal coarse code. fine_over_coarse_pct is the fine range over the
@@ -160,59 +185,59 @@ in f at any one coarse code.
      - fast_hot
      - Target
    * - f_nominal_mhz (coarse 22, fine 16, TC 8)
-     - 9.983
-     - 8.292
-     - 12.174
+     - 10.081
+     - 8.390
+     - 12.262
      -
    * - f_plain_nominal_mhz
-     - 9.673
-     - 8.057
-     - 11.757
+     - 9.767
+     - 8.150
+     - 11.841
      -
    * - coarse_code_nearest_10mhz
-     - 22
-     - 6
+     - 23
+     - 7
      - 43
      - about 22 at tt
    * - range_low_pct
-     - -30.42
-     - -30.65
-     - -30.15
+     - -30.92
+     - -31.21
+     - -30.57
      - -30 or lower
    * - range_high_pct
-     - 30.65
-     - 31.09
-     - 30.14
+     - 31.60
+     - 32.16
+     - 30.94
      - 30 or higher
    * - coarse_step_max_pct
-     - 1.393
-     - 1.419
-     - 1.361
+     - 1.444
+     - 1.478
+     - 1.407
      -
    * - coarse_step_max_ff / min_ff
-     - 10.63 / 10.62
-     - 11.79 / 11.69
-     - 9.56 / 9.44
+     - 10.83 / 10.70
+     - 12.04 / 11.76
+     - 9.64 / 9.54
      -
    * - fine_step_first_pct
-     - 0.0476
-     - 0.0497
-     - 0.0452
+     - 0.0454
+     - 0.0485
+     - 0.0426
      - 0.05 or less
    * - fine_step_max_pct
-     - 0.0478
-     - 0.0497
+     - 0.0479
+     - 0.0493
      - 0.0463
      - 0.05 or less
    * - fine_step_min_pct
-     - 0.0448
-     - 0.0463
-     - 0.0427
+     - 0.0428
+     - 0.0455
+     - 0.0403
      - above 0
    * - fine_over_coarse_pct
-     - 135.4
-     - 138.2
-     - 130.9
+     - 128.5
+     - 131.9
+     - 124.9
      - 130 or more
    * - coarse_monotonic, fine_monotonic
      - 1, 1
@@ -220,30 +245,139 @@ in f at any one coarse code.
      - 1, 1
      - 1
    * - c0_nominal_ff (hold)
-     - 1035.6
-     - 1129.7
-     - 941.5
+     - 1025.7
+     - 1116.8
+     - 934.9
      -
    * - c_rbot_ff
-     - 13.12
-     - 13.14
-     - 13.10
+     - 13.05
+     - 13.08
+     - 13.02
      -
 
-These match the split version with one switch per cell (49 transistors) to
-within 0.05% of each figure at every corner. The largest coarse step at tt
-is 0.004 fF larger, because the make-up values are rounded.
+Every step after the coarse/fine overlap is a fine step, 0.050% of f or
+less at every corner. f_nominal_mhz is built from capacitance alone. The
+reset devices' turn-off charge lifts the held V_C, so the loop locks about
+2% lower (rc_frame reads T_lock = 25.29 ns at tt, 9.89 MHz at code 22).
+Code 21 would then be about 0.3% from 10 MHz, so the lock bench has to
+confirm whether 22 is still the nominal code.
 
-The nominal coarse code is 22. Every step after the coarse/fine overlap is
-the largest fine step, 0.050% of f or less at every corner.
+Settling from power-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/omega_timebase.toml dac_settle --corner CORNER`` runs
+rc_network, cap_dac and tc_divider at the nominal codes from every node at
+0 V, with RST_B and DCHG from sg13g2_buf_1 drivers at a 100 ns frame and a
+25 ns discharge (2 to 5 min per corner). The supply ramps up in 100 ns.
+Each frame the held V_C is averaged over the 5 ns after DCHG falls, and its
+slope over the last 5 us of an 8 us run is turned into the frequency drift
+that it would cause in the loop, dT/T = -dV_C / (V_R ln(VDD/V_R)). The
+held V_C at fixed frames is not V_R, because the DCHG width is fixed here
+and not locked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Target
+   * - drift_pct_per_us (3 to 8 us)
+     - 0.000066
+     - 0.000183
+     - 0.000000
+     - 0.0005 or less
+   * - drift_stderr_pct_per_us
+     - 0.000002
+     - 0.000045
+     - 0.000000
+     -
+   * - drift_1_2us_pct_per_us (second microsecond)
+     - -0.00061
+     - 0.00116
+     - -0.00024
+     -
+   * - vc_held_v / vr_v at 8 us
+     - 0.6091 / 0.6042
+     - 0.6104 / 0.5405
+     - 0.5848 / 0.6699
+     -
+
+The held V_C settles within a few frames. What is left is the tie node of
+each on bit (between MT and MR), which MR pulls towards the grounded plate
+in every reset, more and more slowly, because MR is a PMOS passing a low
+level. Through its junction this moves V_C by about 7 uV over 5 us at tt,
+falling as 1/t. The simulation itself is noisier than that drift: some
+frames come out 0.5 to 2 ps long or short, and 1 ps of discharge is worth
+17 uV, and at slow_cold runs of several frames sit 20 uV off. So each
+frame's V_C is referred to the mean DCHG width before the fit, the 15
+frames of 50 that lie farthest from the fit are dropped one at a time, and
+the standard error of the slope is printed beside it. At fast_hot V_C does
+not move at the 0.1 uV resolution of the reading, so the drift reads 0.
+
+For comparison, the first cut's DAC (floating plates) in the same bench at
+tt drifted by -0.00039%/us in the second microsecond and -0.00004%/us
+later, from a 5 us run before the width correction. At tt its plates leak
+so little that they barely move in a few us. The drift that the lock bench
+saw came from the loop's own slow settling as well as the plates (design
+review R14 and R16).
+
+Crossings
+~~~~~~~~~
+
+``signoff sim crossings/omega_crossings.toml dac_codes --corner CROSSING``
+(schematic). Both sections stay monotonic at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f_nominal_mhz
+     - range_low / high (%)
+     - fine_step_max_pct
+     - fine_over_coarse_pct
+   * - ss_hot_low
+     - 8.399
+     - -31.23 / 32.21
+     - 0.0494
+     - 132.9
+   * - ff_cold_low
+     - 12.277
+     - -30.55 / 30.89
+     - 0.0467
+     - 123.4
+   * - sf_typ
+     - 10.079
+     - -30.91 / 31.58
+     - 0.0481
+     - 128.3
+   * - fs_typ
+     - 10.083
+     - -30.93 / 31.62
+     - 0.0480
+     - 128.7
+   * - ss_bcs_cold_low
+     - 12.289
+     - -30.59 / 30.97
+     - 0.0464
+     - 124.9
+   * - ff_wcs_cold_low
+     - 8.383
+     - -31.17 / 32.09
+     - 0.0492
+     - 131.1
+
+Mismatch
+~~~~~~~~
+
+The spread of f0 from the DAC's capacitors is part of rc_match, reported
+in doc/blocks/rc_network.rst.
 
 Open items
 ----------
 
-Three corner figures have under 1% of margin: fine_step_first_pct at
-slow_cold (0.0497%), and range_high_pct (30.14%) and fine_over_coarse_pct
-(130.9%) at fast_hot. The small fine cells scale about 1.4 times as fast
-as the MIM corner, because their bottom-plate load does not scale, so the
-fine steps grow faster than f at the high cap corner and the fine range
-shrinks faster than the coarse step at the low one. Larger fine cells would need a larger
-coupling network (about 3 pF for twice the cell) to keep the steps linear.
+The fine range is 1.25 coarse steps at fast_hot (1.23 at ff_cold_low) and
+1.28 at tt, against the 1.3 that the plan asks
+(doc/failures/dac_fine_overlap.rst).
+fine_step_max_pct at slow_cold (0.0493%) has 1.4% of margin.

@@ -66,6 +66,22 @@ Made by `signoff run signoff/omega_timebase.toml` in the CI run of commit 655b21
 | area_ota | reported | um2 | none | none | none | not measured (stretch, gates nothing) |
 <!-- end of results -->
 
+## Start-up and the FOUT interface
+
+EN low clamps VCTRL to VSS and holds the ring in a fixed state. When EN rises the ring starts at
+its floor of 15 to 25 MHz, so FOUT starts between 3.75 and 6.25 MHz and rises to lock from below.
+It never runs faster than its final frequency by more than the loop's overshoot, which the own row
+fout_peak holds to 0.5% at every corner, so logic clocked by FOUT is safe from EN on. Logic that
+needs the trimmed frequency must wait 25 us after EN (the specification's lock time). An untrimmed
+part at the fast end of the +-30% spread runs at about 13 MHz, so logic on FOUT, the test controller
+included, is timed for 20 MHz (a 50 ns period).
+
+The lock bench starts from every node at 0 V, ramps the supply from 0 in 2 us and raises EN 1 us
+later, and runs 20 us in all. Its post script gives no figure unless the run lasted 15 us after EN,
+the final FOUT lies within 30% of 10 MHz, VCTRL ends 0.1 V or more from both rails and FOUT stayed
+inside the 0.5% band over the last 5 us. So the bench can show lock up to 12 us after EN. That is
+the bench's reach, not the specification's 25 us, and a design that locks later needs a longer run.
+
 ## Blocks
 
 The block benches are run one corner at a time with `make bench BENCH=NAME CORNER=C`, which calls
