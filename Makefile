@@ -16,7 +16,7 @@ CORNER ?= tt
 CROSSINGS := crossings/omega_crossings.toml
 CROSSING_CORNERS := ss_hot_low ff_cold_low sf_typ fs_typ ss_bcs_cold_low ff_wcs_cold_low
 CROSSING_BENCHES := rc_frame dac_codes divider_codes ota_dc integrator_park vco_tune phase_timing
-CROSSING_LOCK_CORNERS := ss_hot_low ff_cold_low
+CROSSING_LOCK_CORNERS := ss_bcs_cold_low ff_wcs_cold_low
 
 .PHONY: all netlists bench signoff test check pending crossings clean
 

@@ -8,9 +8,8 @@
 .param t_en = 1u
 .func bit(n, b) {floor(n / 2 ** b) - 2 * floor(n / 2 ** (b + 1))}
 
-* Loop transients run at reltol = 1e-3 with trtol = 1, which the kit's flip-flops need to
-* avoid a timestep too small on vdd, and KLU (doc/simulator_settings.rst).
-.option reltol=1e-3 trtol=1 klu
+* KLU for the loop transients, whose decks also cap the step at 0.2 ns (doc/simulator_settings.rst)
+.option klu
 
 * supply pin behind the source's 10 ohm, with the host chip's decoupling
 rsupply supply vdd 10

@@ -157,10 +157,10 @@ C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=CP model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 1040 750 0 0 {name=l111 lab=PARK}
 C {lab_pin.sym} 1040 810 0 0 {name=l112 lab=VSS}
 T {150 fF, holds PARK against the switch kicks} 1000 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CINT model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CINT model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l113 lab=VCTRL}
 C {lab_pin.sym} 1300 810 0 0 {name=l114 lab=VSS}
-T {0.27 pF, 0.32 to 0.38 pF on VCTRL with the buffer's gate; g 0.25 to 0.7} 1260 840 0 0 0.2 0.2 {}
+T {1.1 pF: with the output on C_INT all frame, one frame of slew from the floor must stay short of lock} 1260 840 0 0 0.2 0.2 {}
 C {capa.sym} 1820 780 0 0 {name=CW2 m=1 value=2f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 1820 750 0 0 {name=l117 lab=EN_B}
 C {lab_pin.sym} 1820 810 0 0 {name=l118 lab=VSS}

@@ -55,10 +55,36 @@ with trtol = 3 stopped at 45 ns with "timestep too small ... node vdd",
 trapezoidal integration at reltol = 1e-3 and trtol = 1 at 130 ns, and
 reltol = 2e-3 with trtol = 1 at 348 ns.
 
-The loop decks therefore run at ``reltol=1e-3 trtol=1 klu`` with no step
-cap. They set it with their own ``.option`` line (benches/loop_fixture.spice
-and the loop runs of omega/loop.py), which wins over the configuration's
-``reltol=1e-4``: a 0.5 us run gave the same 2,759 time points whether the
+That choice did not survive the second loop. With the redesigned blocks,
+reltol = 1e-3 with trtol = 1 and KLU stopped at EN's edge (100 ns) with
+"timestep too small ... node vdd", both with KLU and with the sparse
+solver. The same 3 us loop_sign run at tt then finished with each of these
+(run time side by side on the same busy machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings (all method = gear, KLU)
+     - Time points
+     - Run time
+   * - reltol = 1e-4, no cap (the step is at most the 0.5 ns print step)
+     - 16,441
+     - 197 s
+   * - reltol = 1e-3, trtol = 1, step capped at 0.2 ns
+     - 22,085
+     - 209 s
+   * - reltol = 1e-4, step capped at 0.2 ns
+     - 23,628
+     - 248 s
+
+trtol = 1 tightens the truncation error seven times over the default, which
+costs more time points than the looser reltol saves. Without a cap,
+though, the lock run at fast_hot stopped at 6.5 us with "timestep too
+small ... node vdd", as the first loop had done at 4.4 us
+(doc/failures/fast_hot_timestep.rst). The loop decks therefore keep the
+configuration's reltol = 1e-4 and the 0.2 ns cap, which ran every corner
+of the first loop to the end, and add ``klu``. They set it with their own
+``.option`` line (benches/loop_fixture.spice and the loop runs of
+omega/loop.py): a 0.5 us run gave the same 2,759 time points whether a
 setting came on the first ``.option`` line, on a second one or from an
-``option`` command in ``.control``. Block benches keep reltol = 1e-4,
-because their offsets are read to microvolts.
+``option`` command in ``.control``.

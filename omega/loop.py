@@ -71,18 +71,21 @@ def code_sources(coarse, fine, tc, supply="vdd"):
 
 
 def lock_period(header, folder, name, temp, vdd, coarse, fine, tc):
-    """VCO period at which the held V_C meets V_R, from one discharge of C0.
+    """VCO period at which the held V_C meets V_R, from single frames of the RC network.
 
-    C0 is reset to VDD and then discharged with the switch held on; the time at which
-    V_C falls through V_R is the period the loop locks to, less the edge skew and the
-    charge shared with the OTA's input, which only move it by tenths of a percent.
+    First C0 is discharged with the switch held on, and the time at which V_C falls
+    through V_R is a first guess. Then two frames with real RST_B and DCHG edges, with
+    windows of 0.98 and 1.01 times that guess, give the held V_C less V_R 5 ns into INT,
+    which takes in the switches' charge, and the period is interpolated between them.
+    The OTA's charge sharing and the edge skew are left out; they move it by tenths of
+    a percent.
     """
-    deck = f"""Discharge of C0 for the lock period
+    deck = f"""Frames of the RC network for the lock period
 {header}{conditions(temp, vdd)}
 vsupply vdd 0 {{vdd}}
 vrst rst_drive 0 pwl(0 0 40n 0 40.1n {{vdd}})
 rrst rst_drive rst_b 1k
-vdchg dchg_drive 0 pwl(0 0 40n 0 40.1n {{vdd}})
+vdchg dchg_drive 0 pwl(0 0 52.5n 0 52.6n {{vdd}} 1 {{vdd}})
 rdchg dchg_drive dchg 1k
 xrc vdd 0 vc rst_b dchg rc_network
 xdac vc 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 rst_b cap_dac
@@ -92,9 +95,33 @@ cw_vr vr 0 10f
 {code_sources(coarse, fine, tc)}
 .control
 set num_threads=1
+alter @vdchg[pwl] = [ 0 0 52.5n 0 52.6n {vdd} 1 {vdd} ]
 tran 0.02n 150n 0 0.05n
-meas tran t_cross when v(vc)=v(vr) fall=1 from=40.5n
-let period_ns = (t_cross - 40.1n) * 1e9
+meas tran t_cross when v(vc)=v(vr) fall=1 from=53n
+let guess = t_cross - 52.6n
+let short = 0.98 * guess
+let long = 1.01 * guess
+let short_end = 52.6n + short
+let short_off = short_end + 0.1n
+let short_read = short_off + 5n
+let long_end = 52.6n + long
+let long_off = long_end + 0.1n
+let long_read = long_off + 5n
+alter @vdchg[pwl] = [ 0 0 52.5n 0 52.6n {vdd} $&short_end {vdd} $&short_off 0 ]
+tran 0.02n $&short_read 0 0.05n
+let difference = v(vc) - v(vr)
+let held_short = difference[length(difference) - 1]
+let long_end = tran1.long_end
+let long_off = tran1.long_off
+let long_read = tran1.long_read
+alter @vdchg[pwl] = [ 0 0 52.5n 0 52.6n {vdd} $&long_end {vdd} $&long_off 0 ]
+tran 0.02n $&long_read 0 0.05n
+let difference = v(vc) - v(vr)
+let held_long = difference[length(difference) - 1]
+let period = tran1.short + tran2.held_short * (tran1.long - tran1.short) / (tran2.held_short - held_long)
+let period_ns = period * 1e9
+let guess_ns = tran1.guess * 1e9
+echo "guess_ns = $&guess_ns"
 echo "period_ns = $&period_ns"
 .endc
 .end
@@ -182,11 +209,11 @@ bbias 0 ibias i = 1u
 rbias ibias 0 100meg
 {code_sources(coarse, fine, tc)}
 .ic v(xdut.vctrl)={vctrl_start:.4f}
-.option reltol=1e-3 trtol=1 klu
+.option klu
 .control
 set num_threads=1
 save v(fout) v(xdut.vctrl) v(vdd) v(supply)
-tran 0.5n {length:.4e}
+tran 0.5n {length:.4e} 0 0.2n
 set wr_singlescale
 set wr_vecnames
 let fout = v(fout)

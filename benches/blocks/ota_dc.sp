@@ -46,30 +46,22 @@ Vforce out3 0 {vcm}
 .control
 set num_threads=1
 save v(out1) v(inn1) v(inp) v(sup3) i(vsup1) i(vamm) v(out3)
-save @n.x3.xmnb.nsg13_lv_nmos[vds] @n.x3.xmnb.nsg13_lv_nmos[vdss]
-save @n.x3.xmn1.nsg13_lv_nmos[vds] @n.x3.xmn1.nsg13_lv_nmos[vdss]
-save @n.x3.xmn2.nsg13_lv_nmos[vds] @n.x3.xmn2.nsg13_lv_nmos[vdss]
-save @n.x3.xmc1.nsg13_lv_nmos[vds] @n.x3.xmc1.nsg13_lv_nmos[vdss]
-save @n.x3.xmc2.nsg13_lv_nmos[vds] @n.x3.xmc2.nsg13_lv_nmos[vdss]
-save @n.x3.xmcr.nsg13_lv_nmos[vds] @n.x3.xmcr.nsg13_lv_nmos[vdss]
-save @n.x3.xmnt.nsg13_lv_nmos[vds] @n.x3.xmnt.nsg13_lv_nmos[vdss]
-save @n.x3.xma4.nsg13_lv_nmos[vds] @n.x3.xma4.nsg13_lv_nmos[vdss]
 save @n.x3.xmb.nsg13_lv_nmos[vds] @n.x3.xmb.nsg13_lv_nmos[vdss]
-save @n.x3.xmnr.nsg13_lv_nmos[vds] @n.x3.xmnr.nsg13_lv_nmos[vdss]
-save @n.x3.xmncb.nsg13_lv_nmos[vds] @n.x3.xmncb.nsg13_lv_nmos[vdss]
-save @n.x3.xma3.nsg13_lv_nmos[vds] @n.x3.xma3.nsg13_lv_nmos[vdss]
-save @n.x3.xmt.nsg13_lv_pmos[vds] @n.x3.xmt.nsg13_lv_pmos[vdss]
-save @n.x3.xmpr.nsg13_lv_pmos[vds] @n.x3.xmpr.nsg13_lv_pmos[vdss]
-save @n.x3.xmpc.nsg13_lv_pmos[vds] @n.x3.xmpc.nsg13_lv_pmos[vdss]
-save @n.x3.xmta.nsg13_lv_pmos[vds] @n.x3.xmta.nsg13_lv_pmos[vdss]
-save @n.x3.xm1.nsg13_lv_pmos[vds] @n.x3.xm1.nsg13_lv_pmos[vdss]
-save @n.x3.xm2.nsg13_lv_pmos[vds] @n.x3.xm2.nsg13_lv_pmos[vdss]
-save @n.x3.xmpo.nsg13_lv_pmos[vds] @n.x3.xmpo.nsg13_lv_pmos[vdss]
-save @n.x3.xma1.nsg13_lv_pmos[vds] @n.x3.xma1.nsg13_lv_pmos[vdss]
-save @n.x3.xma2.nsg13_lv_pmos[vds] @n.x3.xma2.nsg13_lv_pmos[vdss]
 save @n.x3.xmpb.nsg13_lv_pmos[vds] @n.x3.xmpb.nsg13_lv_pmos[vdss]
-save @n.x3.xmpt.nsg13_lv_pmos[vds] @n.x3.xmpt.nsg13_lv_pmos[vdss]
-save @n.x3.xmpd.nsg13_lv_pmos[vds] @n.x3.xmpd.nsg13_lv_pmos[vdss]
+save @n.x3.xmpcp.nsg13_lv_pmos[vds] @n.x3.xmpcp.nsg13_lv_pmos[vdss]
+save @n.x3.xmn3.nsg13_lv_nmos[vds] @n.x3.xmn3.nsg13_lv_nmos[vdss]
+save @n.x3.xmn1.nsg13_lv_nmos[vds] @n.x3.xmn1.nsg13_lv_nmos[vdss]
+save @n.x3.xmt.nsg13_lv_nmos[vds] @n.x3.xmt.nsg13_lv_nmos[vdss]
+save @n.x3.xmnpb.nsg13_lv_nmos[vds] @n.x3.xmnpb.nsg13_lv_nmos[vdss]
+save @n.x3.xmncp.nsg13_lv_nmos[vds] @n.x3.xmncp.nsg13_lv_nmos[vdss]
+save @n.x3.xm1.nsg13_lv_nmos[vds] @n.x3.xm1.nsg13_lv_nmos[vdss]
+save @n.x3.xm2.nsg13_lv_nmos[vds] @n.x3.xm2.nsg13_lv_nmos[vdss]
+save @n.x3.xmn4.nsg13_lv_nmos[vds] @n.x3.xmn4.nsg13_lv_nmos[vdss]
+save @n.x3.xmn2.nsg13_lv_nmos[vds] @n.x3.xmn2.nsg13_lv_nmos[vdss]
+save @n.x3.xmp1.nsg13_lv_pmos[vds] @n.x3.xmp1.nsg13_lv_pmos[vdss]
+save @n.x3.xmp2.nsg13_lv_pmos[vds] @n.x3.xmp2.nsg13_lv_pmos[vdss]
+save @n.x3.xmc1.nsg13_lv_pmos[vds] @n.x3.xmc1.nsg13_lv_pmos[vdss]
+save @n.x3.xmc2.nsg13_lv_pmos[vds] @n.x3.xmc2.nsg13_lv_pmos[vdss]
 
 * operating point
 op
@@ -89,58 +81,39 @@ echo "gm_us = $&gm"
 
 * saturation margins against the forced output
 * Diodes are tracked apart because their Vds follows their own Vgs, not OUT.
-* The tail capacitor MCAP is no transistor in use and is left out.
 dc vforce 0 1.4 0.005
-let margin = 1
-let this = abs(@n.x3.xmnb.nsg13_lv_nmos[vds]) - @n.x3.xmnb.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmn1.nsg13_lv_nmos[vds]) - @n.x3.xmn1.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmn2.nsg13_lv_nmos[vds]) - @n.x3.xmn2.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmc1.nsg13_lv_nmos[vds]) - @n.x3.xmc1.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmc2.nsg13_lv_nmos[vds]) - @n.x3.xmc2.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmcr.nsg13_lv_nmos[vds]) - @n.x3.xmcr.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmnt.nsg13_lv_nmos[vds]) - @n.x3.xmnt.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xma4.nsg13_lv_nmos[vds]) - @n.x3.xma4.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmt.nsg13_lv_pmos[vds]) - @n.x3.xmt.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmpr.nsg13_lv_pmos[vds]) - @n.x3.xmpr.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmpc.nsg13_lv_pmos[vds]) - @n.x3.xmpc.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmta.nsg13_lv_pmos[vds]) - @n.x3.xmta.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xm1.nsg13_lv_pmos[vds]) - @n.x3.xm1.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xm2.nsg13_lv_pmos[vds]) - @n.x3.xm2.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xmpo.nsg13_lv_pmos[vds]) - @n.x3.xmpo.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xma1.nsg13_lv_pmos[vds]) - @n.x3.xma1.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let this = abs(@n.x3.xma2.nsg13_lv_pmos[vds]) - @n.x3.xma2.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - this) * (this lt margin)
-let diode = 1
-let this = abs(@n.x3.xmb.nsg13_lv_nmos[vds]) - @n.x3.xmb.nsg13_lv_nmos[vdss]
-let diode = diode - (diode - this) * (this lt diode)
-let this = abs(@n.x3.xmnr.nsg13_lv_nmos[vds]) - @n.x3.xmnr.nsg13_lv_nmos[vdss]
-let diode = diode - (diode - this) * (this lt diode)
-let this = abs(@n.x3.xmncb.nsg13_lv_nmos[vds]) - @n.x3.xmncb.nsg13_lv_nmos[vdss]
-let diode = diode - (diode - this) * (this lt diode)
-let this = abs(@n.x3.xma3.nsg13_lv_nmos[vds]) - @n.x3.xma3.nsg13_lv_nmos[vdss]
-let diode = diode - (diode - this) * (this lt diode)
-let this = abs(@n.x3.xmpb.nsg13_lv_pmos[vds]) - @n.x3.xmpb.nsg13_lv_pmos[vdss]
-let diode = diode - (diode - this) * (this lt diode)
-let this = abs(@n.x3.xmpt.nsg13_lv_pmos[vds]) - @n.x3.xmpt.nsg13_lv_pmos[vdss]
-let diode = diode - (diode - this) * (this lt diode)
-let this = abs(@n.x3.xmpd.nsg13_lv_pmos[vds]) - @n.x3.xmpd.nsg13_lv_pmos[vdss]
-let diode = diode - (diode - this) * (this lt diode)
+let margin_mt = abs(@n.x3.xmt.nsg13_lv_nmos[vds]) - @n.x3.xmt.nsg13_lv_nmos[vdss]
+let margin = margin_mt
+let margin_mnpb = abs(@n.x3.xmnpb.nsg13_lv_nmos[vds]) - @n.x3.xmnpb.nsg13_lv_nmos[vdss]
+let margin = margin - (margin - margin_mnpb) * (margin_mnpb lt margin)
+let margin_mncp = abs(@n.x3.xmncp.nsg13_lv_nmos[vds]) - @n.x3.xmncp.nsg13_lv_nmos[vdss]
+let margin = margin - (margin - margin_mncp) * (margin_mncp lt margin)
+let margin_m1 = abs(@n.x3.xm1.nsg13_lv_nmos[vds]) - @n.x3.xm1.nsg13_lv_nmos[vdss]
+let margin = margin - (margin - margin_m1) * (margin_m1 lt margin)
+let margin_m2 = abs(@n.x3.xm2.nsg13_lv_nmos[vds]) - @n.x3.xm2.nsg13_lv_nmos[vdss]
+let margin = margin - (margin - margin_m2) * (margin_m2 lt margin)
+let margin_mn4 = abs(@n.x3.xmn4.nsg13_lv_nmos[vds]) - @n.x3.xmn4.nsg13_lv_nmos[vdss]
+let margin = margin - (margin - margin_mn4) * (margin_mn4 lt margin)
+let margin_mn2 = abs(@n.x3.xmn2.nsg13_lv_nmos[vds]) - @n.x3.xmn2.nsg13_lv_nmos[vdss]
+let margin = margin - (margin - margin_mn2) * (margin_mn2 lt margin)
+let margin_mp1 = abs(@n.x3.xmp1.nsg13_lv_pmos[vds]) - @n.x3.xmp1.nsg13_lv_pmos[vdss]
+let margin = margin - (margin - margin_mp1) * (margin_mp1 lt margin)
+let margin_mp2 = abs(@n.x3.xmp2.nsg13_lv_pmos[vds]) - @n.x3.xmp2.nsg13_lv_pmos[vdss]
+let margin = margin - (margin - margin_mp2) * (margin_mp2 lt margin)
+let margin_mc1 = abs(@n.x3.xmc1.nsg13_lv_pmos[vds]) - @n.x3.xmc1.nsg13_lv_pmos[vdss]
+let margin = margin - (margin - margin_mc1) * (margin_mc1 lt margin)
+let margin_mc2 = abs(@n.x3.xmc2.nsg13_lv_pmos[vds]) - @n.x3.xmc2.nsg13_lv_pmos[vdss]
+let margin = margin - (margin - margin_mc2) * (margin_mc2 lt margin)
+let margin_mb = abs(@n.x3.xmb.nsg13_lv_nmos[vds]) - @n.x3.xmb.nsg13_lv_nmos[vdss]
+let diode = margin_mb
+let margin_mpb = abs(@n.x3.xmpb.nsg13_lv_pmos[vds]) - @n.x3.xmpb.nsg13_lv_pmos[vdss]
+let diode = diode - (diode - margin_mpb) * (margin_mpb lt diode)
+let margin_mpcp = abs(@n.x3.xmpcp.nsg13_lv_pmos[vds]) - @n.x3.xmpcp.nsg13_lv_pmos[vdss]
+let diode = diode - (diode - margin_mpcp) * (margin_mpcp lt diode)
+let margin_mn3 = abs(@n.x3.xmn3.nsg13_lv_nmos[vds]) - @n.x3.xmn3.nsg13_lv_nmos[vdss]
+let diode = diode - (diode - margin_mn3) * (margin_mn3 lt diode)
+let margin_mn1 = abs(@n.x3.xmn1.nsg13_lv_nmos[vds]) - @n.x3.xmn1.nsg13_lv_nmos[vdss]
+let diode = diode - (diode - margin_mn1) * (margin_mn1 lt diode)
 let out = v(out3)
 let low = -1
 let high = -1
@@ -178,4 +151,3 @@ echo "sat_margin_mid_mv = $&middle_mv"
 echo "diode_margin_mv = $&diode_mv"
 .endc
 .end
-

@@ -27,14 +27,13 @@ Fix
 
 The OTA's output now stays on C_INT whenever EN is high, as in the first
 integrator, and INN still takes V_C during INT only. The slow tail of the
-OTA's response then lands on C_INT instead of the park buffer, so the loop
-gain is the one that C_INT was sized for. The offset still counts about
-eight times (integrator_park, offset_weight 7.38 at tt and 7.98 at
-fast_hot, schematic, with the output always connected), because C0's
-charge sharing and the pair's feedthrough cut the signal and not the
-offset. What survives the 27 C trim is the offset's drift: ota_offset
-gives a sigma of 0.046 mV over -40 to 105 C at tt (30 samples), which at a
-weight of 8 is 0.37 mV of V_C, or about 0.09% of f per sigma against the
-0.1% allowed. The population bench will carry it. A sampled V_C held on
-INN for the whole frame would weigh the offset once at any OTA speed, and
-stays the way to go if the drift budget tightens.
+OTA's response then lands on C_INT instead of the park buffer. With the
+first OTA, which the loop went back to (doc/failures/ota_bias_startup.rst),
+the offset counts 5.03 times at tt, 4.78 at slow_cold and 5.40 at fast_hot
+(integrator_park, schematic), because C0's charge sharing and the pair's
+feedthrough cut the signal and not the offset. What survives the 27 C trim
+is the offset's drift: ota_offset gives a sigma of 0.069 mV over -40 to
+105 C at tt (30 samples), which at a weight of 5 is 0.35 mV of V_C, or about
+0.08% of f per sigma against the 0.1% allowed. A sampled V_C held on INN
+for the whole frame would weigh the offset once at any OTA speed, and stays
+the way to go if the drift budget tightens.
