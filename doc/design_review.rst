@@ -25,9 +25,11 @@ that the run is not built yet and stands in signoff/pending.
      - serious
      - V_C (during INT) or V_R goes to the OTA's INP, INN stays on V_R, and
        K_VCO's sign is part of the loop equation.
-     - Lock bench at tt from VCTRL at ground (function_tt), and the planted
-       fault tests/faults/swapped_ota_inputs.patch, which must fail
-       function_tt. The integrator_park bench prints sign_ok.
+     - Lock bench from VCTRL at ground (function_tt), the own rows
+       loop_sign_vctrl and loop_sign_fout (a 3 us run at every corner), and
+       the planted fault tests/faults/swapped_ota_inputs.patch, which must
+       fail loop_sign_vctrl. The integrator_park bench prints sign_ok. The
+       input order itself was reversed by R13.
    * - R2
      - VCO gain 3 to 5 times too high. A plain PMOS source at slow_cold has
        K_VCO of 190 to 350 MHz/V, so g reaches 0.7 to 1.5, the loop overshoots
@@ -61,7 +63,8 @@ that the run is not built yet and stands in signoff/pending.
      - The lock and powerup benches pass a stuck loop, because t_lock is
        taken against the run's own final frequency.
      - serious
-     - The post scripts print no figure unless the run lasted 30 us or more,
+     - The post scripts print no figure unless the run lasted long enough (30 us
+       in the first loop, 15 us after EN since R19),
        FOUT ends within 30% of 10 MHz, VCTRL ends 0.1 V or more from both
        rails and the 0.5% band held over the last 5 us.
      - tests/test_measure.py: FOUT stuck at 25 MHz, FOUT still ramping, a

@@ -101,6 +101,10 @@ models, schematic).
 OTA and VCO
 -----------
 
-The shares of the OTA (offset and output current against VDD) and of the
-VCO (pulling of its 40 MHz point) come from their own benches in the same
-conditions.
+These shares are not measured yet. The integrator's offset weight of about
+five (doc/blocks/integrator.rst) means that every 0.1 mV/V of OTA offset
+against VDD costs about 0.12 %/V of f, so that row comes first. The VCO's
+own supply pulling drops out in lock, because C_INT integrates any error,
+and matters only through the loop's settling, which the supply bench's
+drift per plateau shows. The table stays open until the shares add up to
+the supply bench's figure (signoff/pending).

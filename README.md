@@ -86,31 +86,34 @@ the bench's reach, not the specification's 25 us, and a design that locks later 
 
 The block benches are run one corner at a time with `make bench BENCH=NAME CORNER=C`, which calls
 `signoff sim signoff/omega_timebase.toml NAME --corner C`. The figures below come from those runs on
-the schematic netlists of this commit's cells. Misses are in bold. doc/blocks/ has the full tables.
+the schematic netlists of commit c91759c's cells. Misses are in bold. doc/blocks/ has the full
+tables, and doc/crossings.rst the same benches at the crossings.
 
 | block | figure (bench) | plan's budget | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| rc_network | loop period error spread over 1.08 to 1.32 V (rc_frame) | 0.1% | 0.029% | 0.046% | 0.088% |
-| rc_network | loop period error spread over -40 to 105 °C (rc_frame) | 0.15% | 0.018% | 0.047% | 0.060% |
-| rc_network | leakage onto VC, worst point (rc_frame) | 20 nA at fast_hot | 2.0 nA | 0.1 nA | 12.4 nA |
-| cap_dac | f0 range around the nominal code (dac_codes) | ±30% | -30.4 / +30.7% | -30.7 / +31.1% | -30.2 / +30.1% |
-| cap_dac | largest fine step, first step included (dac_codes) | 0.05% | 0.048% | 0.050% | 0.046% |
-| tc_divider | alpha_T at TC codes 0, 8, 15 (divider_codes) | -50 to +50 ppm/K | 53.8, 0.3, -47.2 | 49.7, -5.4, -54.1 | 60.7, 9.1, -36.9 |
-| tc_divider | change of R2 over the TC codes (divider_codes) | 0.05% | 0.002% | **0.184%** | **0.223%** |
+| rc_network | loop period error spread over 1.08 to 1.32 V (rc_frame) | 0.1% | 0.032% | 0.073% | 0.089% |
+| rc_network | loop period error spread over -40 to 105 °C (rc_frame) | 0.15% | 0.045% | 0.038% | 0.068% |
+| rc_network | leakage onto VC, worst point (rc_frame) | 20 nA at fast_hot | 2.3 nA | 0.2 nA | 14.8 nA |
+| cap_dac | f0 range around the nominal code (dac_codes) | ±30% | -30.9 / +31.6% | -31.2 / +32.2% | -30.6 / +30.9% |
+| cap_dac | largest fine step, first step included (dac_codes) | 0.05% | 0.048% | 0.049% | 0.046% |
+| cap_dac | fine span in coarse steps (dac_codes) | 1.3 | **1.285** | 1.319 | **1.249** |
+| cap_dac | drift of the held V_C from power-up, as f (dac_settle) | 0.0005%/us | 0.00007%/us | 0.00018%/us | 0.0000%/us |
+| tc_divider | alpha_T at TC codes 0, 8, 15 (divider_codes) | -50 to +50 ppm/K | 54.9, 1.3, -46.2 | 50.4, -4.7, -53.4 | 62.3, 10.7, -35.3 |
 | ota | Gm (ota_dc) | 6 µS ±30% | 6.05 µS | 6.49 µS | 5.49 µS |
 | ota | DC gain (ota_dc) | 66 dB | 77.1 dB | 79.4 dB | 72.8 dB |
-| ota | output range with 50 mV saturation margin (ota_dc) | VCTRL range | 0.44 to 0.82 V | **0.47 to 0.77 V** | **none** |
+| ota | output range with 50 mV saturation margin (ota_dc) | 0.25 V to VDD - 0.25 V | **0.44 to 0.82 V** | **0.47 to 0.77 V** | **none** |
 | ota | supply current with its bias (ota_dc) | 5 µA | 2.67 µA | 2.45 µA | 2.85 µA |
-| integrator | charge into C_INT per frame at zero input, worst of -40, 27, 105 °C (integrator_park) | 0.05 fC | 0.017 fC | 0.019 fC | -0.025 fC |
-| integrator | leakage onto VCTRL (integrator_park) | 0.5 nA at fast_hot | 0.045 nA | -0.095 nA | 0.361 nA |
-| vco | VCTRL at 40 MHz (vco_tune) | 0.2 V to VDD - 0.2 V | 0.653 V | 0.263 V | 0.932 V |
-| vco | K_VCO at 40 MHz (vco_tune) | 120 MHz/V or less | -93.2 MHz/V | -60.9 MHz/V | -98.2 MHz/V |
-| vco | supply current at 40 MHz (vco_tune) | 6 µA | 4.70 µA | 4.57 µA | **6.25 µA** |
-| phase_gen | DCHG width error (phase_timing) | 50 ps | -6.7 ps | -11.3 ps | -0.8 ps |
-| phase_gen | supply current at 40 MHz, FOUT load aside (phase_timing) | 5 µA | 4.86 µA | 4.26 µA | **5.92 µA** |
+| integrator | charge into C_INT per frame at V_C = V_R, worst of -40, 27, 105 °C (integrator_park) | 0.015 fC | -0.0145 fC | **0.0224 fC** | **-0.0345 fC** |
+| integrator | offset weight, 1 = counted once (integrator_park) | 1 | **5.03** | **4.78** | **5.40** |
+| vco | f at VCTRL = 0 (vco_tune) | 15 to 25 MHz | 20.3 MHz | 20.9 MHz | 17.7 MHz |
+| vco | VCTRL at 40 MHz (vco_tune) | 0.35 V to VDD - 0.35 V | 0.539 V | 0.613 V | 0.541 V |
+| vco | K_VCO at 40 MHz (vco_tune) | 120 MHz/V or less | 82.1 MHz/V | 69.0 MHz/V | 75.5 MHz/V |
+| vco | f at VCTRL = VDD - 0.25 V (vco_tune) | 5% above the code-0 lock | 69.9 MHz | 54.1 MHz | 76.5 MHz |
+| vco | supply current at 40 MHz (vco_tune) | 6 µA | 4.01 µA | 3.35 µA | 5.48 µA |
 
-The OTA's output range and the VCO's 40 MHz point don't overlap at slow_cold, which is why the loop
-overshoots there (doc/failures/vctrl_headroom_slow_cold.rst).
+The mismatch rows (ota_offset, ota_offset_drift, divider_tc_match, divider_ratio_match, rc_f0_match
+and switch_match) are own rows of signoff/omega_timebase.toml with 30 fixed-seed samples at every
+corner, and stand in the results table above.
 
 ## Setting up and testing
 
@@ -137,8 +140,9 @@ While designing, one bench runs at one corner with `make bench BENCH=lock CORNER
 | folder | contents |
 |---|---|
 | design/ | leaf schematics (xschem), phase_gen and the top level (SPICE), nominal codes |
-| benches/ | loop benches and their post scripts, the trim command, block benches in blocks/ |
+| benches/ | loop benches, their post scripts and the command benches (supply, current, trim), block and mismatch benches in blocks/ |
 | omega/ | measurement code used by the post scripts and the trim bench |
 | signoff/ | the sign-off configuration, the locked limits (a copy) and the open items |
+| crossings/ | the configuration of the crossings, run outside CI by `make crossings` |
 | tests/ | pytest tests, their input files in cases/ and planted faults in faults/ |
-| doc/ | block notes, design failures and the design review table |
+| doc/ | block notes, design failures, the design review table, supply shares, crossings and simulator settings |
