@@ -171,14 +171,28 @@ def vctrl_for(header, folder, name, temp, vdd, target):
             raise spice.SimulationError(
                 f"{name}: the VCO does not run at VCTRL = {grid[index]:.3f} V")
         freqs.append((len(edges) - 1) / (edges[-1] - edges[0]))
-    freqs = np.array(freqs)
-    if np.any(np.diff(freqs) <= 0):
+    return tuning_point(grid, np.array(freqs), target, name)
+
+
+def tuning_point(grid, freqs, target, name="vco"):
+    """VCTRL at which a rising tuning curve reaches target, interpolated linearly.
+
+    The curve is flat at the floor below the VCO's knee, so only a fall of more than
+    1% between points is an error.
+    """
+    if np.any(np.diff(freqs) < -0.01 * freqs[1:]) or freqs[-1] <= 1.05 * freqs[0]:
         raise spice.SimulationError(f"{name}: the VCO's frequency does not rise with VCTRL")
-    if not freqs[0] <= target <= freqs[-1]:
+    rising = np.maximum.accumulate(freqs)
+    if not rising[0] <= target <= rising[-1]:
         raise spice.SimulationError(
             f"{name}: the VCO spans {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz, "
             f"not {target / 1e6:.1f} MHz")
-    return float(np.interp(target, freqs, grid))
+    above = int(np.argmax(rising >= target))
+    if above == 0:
+        return float(grid[0])
+    low, high = above - 1, above
+    share = (target - rising[low]) / (rising[high] - rising[low])
+    return float(grid[low] + share * (grid[high] - grid[low]))
 
 
 def loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length, supply=None):

@@ -13,7 +13,7 @@ Cause
 -----
 
 With a strong PMOS and a starved NMOS, a stage switches as soon as its input
-falls below VDD - |Vtp|, long before the input reaches VSS. The next stage
+falls below VDD - the PMOS threshold magnitude, long before the input reaches VSS. The next stage
 then pulls the falling node back up, so no node ever reaches the bottom rail.
 At fast_hot the thresholds are lowest and the swing was smallest.
 
