@@ -12,7 +12,7 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=IBIAS}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=CK}
 T {f rises with VCTRL, floor from IBIAS, ring fed from VDD through PMOS sources} -400 -100 0 0 0.2 0.2 {}
 T {bias from IBIAS} 0 -300 0 0 0.2 0.2 {}
-T {No DC load on IBIAS: it is the gate of the OTA diode XMB (5/10 um, 1 uA).} 0 -270 0 0 0.2 0.2 {}
+T {IBIAS is the gate of the OTA diode XMB (5/10 um, 1 uA) and sees gates only here.} 0 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MBN1 l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 0 {name=l1 lab=pbias}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=IBIAS}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l23 lab=pbias}
 C {lab_pin.sym} 20 500 0 0 {name=l24 lab=VDD}
 T {PMOS bias diode} 50 490 0 0 0.2 0.2 {}
 T {transconductor} 1000 -300 0 0 0.2 0.2 {}
-T {MT and MD carry equal currents, so b sits at VCTRL and R carries VCTRL / R less the knee.} 1000 -270 0 0 0.2 0.2 {}
+T {MD cancels the V_GS of MT, so b follows VCTRL (10 to 40 mV above it) and R1 carries b / R1.} 1000 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -160 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -190 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 980 -160 0 0 {name=l26 lab=VCTRL}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1020 220 0 0 {name=l41 lab=la1}
 C {lab_pin.sym} 980 250 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 1020 280 0 0 {name=l43 lab=x}
 C {lab_pin.sym} 1020 250 0 0 {name=l44 lab=VDD}
-T {load of MT, 0.067 uA; the loop holds MT at this current} 1050 240 0 0 0.2 0.2 {}
+T {load of MT, 0.067 uA, the current the loop holds MT at} 1050 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 350 0 0 {name=ML2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 320 0 0 {name=l45 lab=la2}
 C {lab_pin.sym} 980 350 0 0 {name=l46 lab=pbias}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1280 250 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 1320 280 0 0 {name=l55 lab=b}
 C {lab_pin.sym} 1320 250 0 0 {name=l56 lab=VDD}
 T {knee current, 0.51 uA} 1350 240 0 0 0.2 0.2 {}
-T {Knee: MP stays off until VCTRL passes (0.51 - 0.10 uA) x R, 0.34 V at tt.} 1300 330 0 0 0.2 0.2 {}
+T {Deliberate knee. MP stays off until b passes (0.51 - 0.10 uA) x R1, at VCTRL = 0.34 V (tt).} 1300 330 0 0 0.2 0.2 {}
 T {The offset keeps the lowest lock point of every corner above 0.35 V, and} 1300 350 0 0 0.2 0.2 {}
 T {scaling with R it follows the passives, as the lock points do.} 1300 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 450 0 0 {name=MP1 l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -124,11 +124,11 @@ C {lab_pin.sym} 1920 450 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2000 -160 0 0 {name=CC1 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -190 0 0 {name=l77 lab=x}
 C {lab_pin.sym} 2000 -130 0 0 {name=l78 lab=b}
-T {Miller cap, 20 fF: a 20 mV step on VCTRL overshoots by 13% at b instead of 36% (fast_hot)} 2030 -170 0 0 0.2 0.2 {}
+T {Miller cap of 20 fF. A 20 mV step on VCTRL overshoots by 13% at b instead of 36% (fast_hot).} 2030 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R1 w=0.5e-6 l=1731e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 0 {name=l79 lab=b}
 C {lab_pin.sym} 1300 630 0 0 {name=l80 lab=VSS}
-T {rppd, 900 kohm, sets K_VCO with MPC; tracks R0 over the passives corners} 1330 590 0 0 0.2 0.2 {}
+T {rppd, 900 kohm, sets K_VCO with MPC and tracks R0 over the passives corners} 1330 590 0 0 0.2 0.2 {}
 T {ring reference nb} 2400 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -160 0 0 {name=MPC l=1u w=1.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -190 0 0 {name=l81 lab=VDD}
@@ -198,8 +198,8 @@ C {lab_pin.sym} 3020 510 0 0 {name=l129 lab=na7}
 C {lab_pin.sym} 2980 540 0 0 {name=l130 lab=nb}
 C {lab_pin.sym} 3020 570 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 3020 540 0 0 {name=l132 lab=VSS}
-T {Series stacks of the ring units keep the ratios within a few % over corners;} 3000 660 0 0 0.2 0.2 {}
-T {a narrower diode of the same L drifted by -35 to +15%. Ring devices carry 11 x.} 3000 680 0 0 0.2 0.2 {}
+T {Series stacks of the ring units keep the ratios within a few % over corners.} 3000 660 0 0 0.2 0.2 {}
+T {A narrower diode of the same L drifted by -35 to +15%. Ring devices carry 11 x.} 3000 680 0 0 0.2 0.2 {}
 T {ring reference pb} 3600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -160 0 0 {name=MQ1 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -190 0 0 {name=l133 lab=pb}
