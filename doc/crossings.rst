@@ -48,6 +48,11 @@ crossings/omega_crossings.toml BENCH --corner NAME``.
 VCO (vco_tune)
 --------------
 
+The lock span is the VCTRL of the lowest and highest lock point over the
+DAC codes, taken with the lock frequencies of the crossing's passives
+corner (typical passives as tt, wcs as slow_cold, bcs as fast_hot), so it
+is an estimate at the crossings.
+
 .. list-table::
    :header-rows: 1
 
@@ -57,34 +62,59 @@ VCO (vco_tune)
      - K_VCO at 40 MHz
      - f at VDD - 0.25 V
      - Current at 40 MHz
+     - Lock span
    * - ss_hot_low
      - 21.0 MHz
      - 0.608 V
      - 65.7 MHz/V
      - 53.5 MHz
      - 3.53 uA
-   * - ss_bcs_cold_low
-     - 20.9 MHz
-     - 0.504 V
-     - 82.8 MHz/V
-     - 64.0 MHz
-     - 3.35 uA
-   * - ff_wcs_cold_low
+     - 0.375 to 0.661 V
+   * - ff_cold_low
      - 22.0 MHz
-     - 0.537 V
-     - 85.3 MHz/V
-     - 63.2 MHz
-     - 3.73 uA
+     - 0.440 V
+     - 102.8 MHz/V
+     - 75.3 MHz
+     - 3.72 uA
+     - 0.385 to 0.694 V
+   * - sf_typ
+     - 20.4 MHz
+     - 0.538 V
+     - 82.1 MHz/V
+     - 70.0 MHz
+     - 4.00 uA
+     - 0.402 to 0.698 V
    * - fs_typ
      - 20.2 MHz
      - 0.540 V
      - 82.0 MHz/V
      - 69.9 MHz
      - 4.04 uA
+     - 0.403 to 0.700 V
+   * - ss_bcs_cold_low
+     - 20.9 MHz
+     - 0.504 V
+     - 82.8 MHz/V
+     - **64.0 MHz**
+     - 3.35 uA
+     - 0.436 to **0.825 V**
+   * - ff_wcs_cold_low
+     - 22.0 MHz
+     - 0.537 V
+     - 85.3 MHz/V
+     - 63.2 MHz
+     - 3.72 uA
+     - 0.355 to 0.577 V
 
-The ff_cold_low and sf_typ runs had not finished when this was written.
-Every crossing that ran keeps the floor between 15 and 25 MHz and the
-40 MHz point between 0.35 V and VDD - 0.35 V, with K_VCO under 120 MHz/V.
+Every crossing keeps the floor between 15 and 25 MHz and the 40 MHz point
+between 0.35 V and VDD - 0.35 V, with K_VCO under 120 MHz/V. At
+ss_bcs_cold_low, slow transistors meet fast passives: the highest lock
+point needs 0.825 V against 0.73 V, and the ring reaches only 64.0 MHz at
+VDD - 0.25 V against the 66.9 MHz that code 0 of bcs passives needs. The
+passives move the lock points by about 22% while the VCO follows them only
+through its rppd resistor (about 10%). A steeper curve would take K_VCO at
+ff_cold_low (103 MHz/V) past 120 MHz/V. The phase generator followed the
+ring at VCTRL = VDD at every crossing (CK over FOUT 3.994 to 3.996).
 
 OTA (ota_dc)
 ------------
@@ -130,8 +160,9 @@ OTA (ota_dc)
 
 The OTA misses its output range (0.25 V to VDD - 0.25 V) at every crossing,
 as at the corners; it stands in signoff/pending. At ss_hot_low the range
-is only 0.165 V wide and the VCO's 40 MHz point (0.608 V) lies inside it
-with 22 mV to spare. Gm stays within -20% and +23% of its typical 6.05 uS.
+is only 0.165 V wide, so only lock points from 0.465 to 0.63 V keep every
+OTA device saturated, against a lock span of 0.375 to 0.661 V. Gm stays
+within -20% and +23% of its typical 6.05 uS.
 
 Passives
 --------
@@ -144,9 +175,42 @@ the fine section's span, which is 1.23 coarse steps at ff_cold_low against
 0.1% and temperature spread 0.149% against 0.15%
 (doc/failures/rc_supply_ss_bcs.rst). Both stand in signoff/pending.
 
+Lock (lock bench)
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_lock_us
+     - f_err_pct
+     - overshoot_pct
+     - fout_peak_pct
+     - drift_pct_per_us
+     - t_start_us
+   * - ss_bcs_cold_low
+     - 12.06
+     - 20.93
+     - **21.39**
+     - **21.39**
+     - **0.0147**
+     - 15.06
+   * - ff_wcs_cold_low
+     - 6.67
+     - -17.39
+     - 0.234
+     - 0.234
+     - **-0.0333**
+     - 9.67
+
+Both runs lock, and ff_wcs_cold_low does so from below. At ss_bcs_cold_low
+FOUT overshoots by 21%, as at slow_cold, and its lock point lies near
+0.8 V, beyond the OTA's saturated range (doc/failures/slow_cold_overshoot.rst).
+It lands 12.1 us after EN, at the edge of the bench's 12 us reach. Neither
+crossing is a row of the configuration yet; both stand in signoff/pending.
+
 Not run
 -------
 
 integrator_park and phase_timing were not run at the crossings with the
-cells of this commit, and the lock bench at ss_bcs_cold_low and
-ff_wcs_cold_low is recorded below only where it finished.
+cells of this commit.
