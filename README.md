@@ -7,8 +7,8 @@ hold ±0.8% from -40 to 105 °C on under 40 µA from a 1.08 to 1.32 V supply.
 
 The IP is a frequency-locked loop. Each 100 ns frame a three-phase RC network charges C0 to VDD,
 lets it run down through R0 for exactly one VCO period, and holds the result V_C. An OTA integrates
-V_C - V_R onto C_INT, and the integrated voltage VCTRL sets a current-starved ring VCO. In lock the
-VCO period is
+V_R - V_C onto C_INT, and the integrated voltage VCTRL sets a current-starved ring VCO whose
+frequency rises with VCTRL from a floor of about 20 MHz. In lock the VCO period is
 
     T_VCO = R0 * C0 * ln(1 + R1 / R2)
 
@@ -25,7 +25,7 @@ cancels the switch's resistance over supply and temperature.
                ^    ^                 | INT, INT_B                                v
            RST_B   DCHG               +----------------------------------- phase_gen ---> FOUT (10 MHz)
                +------+-------------------------------------------------------+
- EN ---> vco, phase_gen, integrator          IBIAS (1 uA from the bench) ---> ota
+ EN ---> vco, phase_gen, integrator          IBIAS (1 uA from the bench) ---> ota, vco
 ```
 
 ## Results
