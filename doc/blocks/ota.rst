@@ -2,7 +2,7 @@ OTA
 ===
 
 The OTA is a single-stage folded cascode with an NMOS input pair. It turns
-V_C - V_R into a current that the integrator collects on C_INT, so what we
+V_R - V_C into a current that the integrator collects on C_INT, so what we
 care about is a steady Gm, a small offset and high output resistance rather
 than speed.
 
@@ -63,10 +63,10 @@ Ports
      - ground
    * - INP
      - input
-     - non-inverting input, V_C during INT, otherwise V_R
+     - non-inverting input, always V_R
    * - INN
      - input
-     - inverting input, always V_R
+     - inverting input, V_C during INT, otherwise V_R
    * - OUT
      - output
      - current output to the integrator
@@ -159,3 +159,11 @@ At fast_hot no output voltage gives 50 mV on every device. MN1/MN2 keep
 only 38 mV and the IBIAS diode 19 mV, because the long-L threshold is about
 0.1 V there. The saturation rule applies at slow_cold, and the gain at
 fast_hot is still 72.8 dB.
+
+The ota_offset mismatch run (30 fixed-seed samples at tt, schematic) gives a
+sigma of 0.858 mV at 27 C and 0.069 mV for the offset's change from -40 to
+105 C. A redesign for the full output range was set aside because it
+started too slowly from power-up (doc/failures/ota_bias_startup.rst), so
+the output range stays open in signoff/pending. Its Gm falls by 3 dB at
+3.1 MHz (a small-signal sweep of Gm into a shorted output at tt), fast
+enough for a 10 MHz frame.
