@@ -6,9 +6,9 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from omega import loop, spice  # noqa: E402
-from omega.measure import (CURRENT_PERIODS, MeasurementError, NotLocked,  # noqa: E402
-                           check_locked, mean_current, rising_edges)
+from omega import loop  # noqa: E402
+from omega.measure import (CURRENT_PERIODS, NotLocked, check_locked, mean_current,  # noqa: E402
+                           rising_edges)
 
 RUN_LENGTH = 6e-6
 
@@ -32,11 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except NotLocked as error:
-        print(f"current: no figure, the loop is not locked: {error}")
-        sys.exit(0)
-    except (spice.SimulationError, MeasurementError, KeyError, OSError) as error:
-        print(f"current: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(loop.run_command("current", main))

@@ -6,8 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from omega import loop, spice  # noqa: E402
-from omega.measure import MeasurementError, NotLocked, supply_sensitivity  # noqa: E402
+from omega import loop  # noqa: E402
+from omega.measure import supply_sensitivity  # noqa: E402
 
 PLATEAU = 4e-6
 STEP = 1e-6
@@ -46,11 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except NotLocked as error:
-        print(f"supply: no figure, the loop is not locked: {error}")
-        sys.exit(0)
-    except (spice.SimulationError, MeasurementError, KeyError, OSError) as error:
-        print(f"supply: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(loop.run_command("supply", main))

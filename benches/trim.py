@@ -18,8 +18,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from omega import loop, spice  # noqa: E402
-from omega.measure import (F_TARGET, MeasurementError, NotLocked, check_locked,  # noqa: E402
-                           rising_edges)
+from omega.measure import F_TARGET, check_locked, rising_edges  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -165,12 +164,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except NotLocked as error:
-        # a verdict: the temperature figures are printed all together or not at all
-        print(f"trim: no further figure, the loop is not locked: {error}")
-        sys.exit(0)
-    except (spice.SimulationError, MeasurementError, KeyError, OSError) as error:
-        print(f"trim: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(loop.run_command("trim", main))

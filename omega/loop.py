@@ -1,11 +1,12 @@
 """Loop runs for the command benches: decks at a corner, a start near lock, and the run itself."""
 
 import os
+import sys
 
 import numpy as np
 
 from omega import spice
-from omega.measure import read_table, rising_edges
+from omega.measure import MeasurementError, NotLocked, read_table, rising_edges
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COARSE_BITS = 6
@@ -257,3 +258,20 @@ def corner():
     spiceinit(folder)
     return (folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
             os.environ["SIGNOFF_PROCESS"])
+
+
+def run_command(name, main):
+    """Run a command bench's main() and give its exit status.
+
+    A loop that did not lock is a verdict, so the bench says why and exits 0 with no
+    further figure, and its rows fail for want of one. A simulation that fails, or an
+    output that can't be read, exits 1.
+    """
+    try:
+        return main()
+    except NotLocked as error:
+        print(f"{name}: no further figure, the loop is not locked: {error}")
+        return 0
+    except (spice.SimulationError, MeasurementError, KeyError, OSError) as error:
+        print(f"{name}: no figure: {error}", file=sys.stderr)
+        return 1
