@@ -27,7 +27,7 @@ def read_values(paths):
             if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
                 raise ValueError(f"{path} is not a signoff values.csv")
             for line in reader:
-                corner = line["where"].split()[0]
+                corner = line["where"].replace(",", " ").split()[0]
                 key = (line["row"], corner)
                 values.setdefault(key, []).append((float(line["value"]), line["netlist"]))
     return values
@@ -58,7 +58,8 @@ def table(corners, rows, values):
     lines = ["| row | limit | unit | " + " | ".join(corners) + " | status |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
-        applies = row.get("corners", corners)
+        # signoff draws mismatch samples at the typical corner only
+        applies = ["tt"] if row.get("samples") else row.get("corners", corners)
         cells, met, measured, sources = [], True, False, set()
         for corner in corners:
             found = values.get((row["name"], corner))
