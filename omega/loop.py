@@ -96,7 +96,6 @@ cw_vr vr 0 10f
 {code_sources(coarse, fine, tc)}
 .control
 set num_threads=1
-alter @vdchg[pwl] = [ 0 0 52.5n 0 52.6n {vdd} 1 {vdd} ]
 tran 0.02n 150n 0 0.05n
 meas tran t_cross when v(vc)=v(vr) fall=1 from=53n
 let guess = t_cross - 52.6n
