@@ -218,7 +218,10 @@ OTA's inverting input during INT.
      - serious
      - 0.015 fC a frame and 0.15 nA at fast_hot, the EN clamp's inner node
        held near VCTRL.
-     - integrator_park at -40, 27 and 105 C at every corner.
+     - integrator_park at -40, 27 and 105 C at every corner. Its operating
+       point does not show that the park buffer holding the inner node
+       swings across VCTRL in the loop (doc/failures/park_buffer_swing.rst),
+       which the lock bench's lock_drift row does; still open.
    * - R23
      - A 16 us run with a 5 us band test can only show lock within 11 us of
        EN.
