@@ -44,6 +44,15 @@ lock with no wander in those 5 us: 9.455 MHz at 1.2 us, 9.830 at 3 us and 9.906 
 4.8 us after EN, against 9.90 MHz with the buffer at 3 to 4 us followed by
 the fall above. In the first nanoseconds CP (0.2 pF, at 0 V with EN low)
 shared its charge with C_INT and pulled VCTRL from 0.532 V to 0.46 V, so CP
-goes as well. The integrator's park and leakage benches and the lock runs
-at the three corners must confirm the change before it replaces the
-buffer in design/integrator.sch.
+goes as well.
+
+The integrator_park bench on that change (MK3 added, buffer, CC and CP
+removed; schematic, on a side branch that is not merged) shows its cost.
+MK2, the clamp's off switch from PARK to VSS, now leaks out of OUT through
+MK3, so the steady current onto VCTRL grew from -0.17 to -0.29 nA at tt and
+from -0.39 to -1.10 nA at fast_hot, and the charge per frame at 105 C from
+-0.015 to -0.027 fC at tt and from -0.035 to -0.106 fC at fast_hot, against
+0.15 nA and 0.015 fC. The T-switch therefore needs an MK2 that leaks far
+less (for example two stacked minimum-L devices), or a buffer that holds
+PARK without slewing across VCTRL, before it can replace the buffer in
+design/integrator.sch.
