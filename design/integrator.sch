@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Integrator switches, C_INT and enable clamp with its buffer} 0 -260 0 0 0.4 0.4 {}
+T {Integrator switches, C_INT and thick-oxide enable clamp} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=VC}
@@ -83,80 +83,12 @@ C {lab_pin.sym} 1800 260 0 0 {name=l62 lab=EN}
 C {lab_pin.sym} 1840 290 0 0 {name=l63 lab=EN_B}
 C {lab_pin.sym} 1840 260 0 0 {name=l64 lab=VDD}
 T {EN inverter} 1780 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MK1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MK l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l65 lab=VCTRL}
 C {lab_pin.sym} -20 520 0 0 {name=l66 lab=EN_B}
-C {lab_pin.sym} 20 550 0 0 {name=l67 lab=PARK}
+C {lab_pin.sym} 20 550 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=VSS}
-T {clamp; PARK keeps its Vds near zero} -40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 490 0 0 {name=l69 lab=PARK}
-C {lab_pin.sym} 240 520 0 0 {name=l70 lab=EN_B}
-C {lab_pin.sym} 280 550 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 280 520 0 0 {name=l72 lab=VSS}
-T {clamp} 220 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MBR l=80u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 490 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 500 520 0 0 {name=l74 lab=EN_B}
-C {lab_pin.sym} 540 550 0 0 {name=l75 lab=BN}
-C {lab_pin.sym} 540 520 0 0 {name=l76 lab=VDD}
-T {buffer bias, 50 to 100 nA, off with EN low} 480 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MBN l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 490 0 0 {name=l77 lab=BN}
-C {lab_pin.sym} 760 520 0 0 {name=l78 lab=BN}
-C {lab_pin.sym} 800 550 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 800 520 0 0 {name=l80 lab=VSS}
-T {bias diode} 740 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MBT l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 490 0 0 {name=l81 lab=BT}
-C {lab_pin.sym} 1020 520 0 0 {name=l82 lab=BN}
-C {lab_pin.sym} 1060 550 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 1060 520 0 0 {name=l84 lab=VSS}
-T {buffer tail} 1000 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MB1 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 490 0 0 {name=l85 lab=BX}
-C {lab_pin.sym} 1280 520 0 0 {name=l86 lab=PARK}
-C {lab_pin.sym} 1320 550 0 0 {name=l87 lab=BT}
-C {lab_pin.sym} 1320 520 0 0 {name=l88 lab=VSS}
-T {36 um2 for about 1 mV of buffer offset} 1260 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MB2 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 490 0 0 {name=l89 lab=BY}
-C {lab_pin.sym} 1540 520 0 0 {name=l90 lab=VCTRL}
-C {lab_pin.sym} 1580 550 0 0 {name=l91 lab=BT}
-C {lab_pin.sym} 1580 520 0 0 {name=l92 lab=VSS}
-T {matched to MB1} 1520 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 520 0 0 {name=MBL1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 490 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 1800 520 0 0 {name=l94 lab=BX}
-C {lab_pin.sym} 1840 550 0 0 {name=l95 lab=BX}
-C {lab_pin.sym} 1840 520 0 0 {name=l96 lab=VDD}
-T {buffer load} 1780 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MBL2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} -20 780 0 0 {name=l98 lab=BX}
-C {lab_pin.sym} 20 810 0 0 {name=l99 lab=BY}
-C {lab_pin.sym} 20 780 0 0 {name=l100 lab=VDD}
-T {matched to MBL1} -40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MBO l=10u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 750 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 240 780 0 0 {name=l102 lab=BY}
-C {lab_pin.sym} 280 810 0 0 {name=l103 lab=PARK}
-C {lab_pin.sym} 280 780 0 0 {name=l104 lab=VDD}
-T {twice the load's current, so BY sits where BX does} 220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MBS l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 750 0 0 {name=l105 lab=PARK}
-C {lab_pin.sym} 500 780 0 0 {name=l106 lab=BN}
-C {lab_pin.sym} 540 810 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 540 780 0 0 {name=l108 lab=VSS}
-T {output sink} 480 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=CC model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 750 0 0 {name=l109 lab=BY}
-C {lab_pin.sym} 780 810 0 0 {name=l110 lab=PARK}
-T {Miller, 54 fF} 740 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=CP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 750 0 0 {name=l111 lab=PARK}
-C {lab_pin.sym} 1040 810 0 0 {name=l112 lab=VSS}
-T {150 fF, holds PARK against the switch kicks} 1000 840 0 0 0.2 0.2 {}
+T {EN clamp: thick-oxide NMOS, 15 pA off at fast_hot and 105 C against 0.65 nA for a 0.13 um thin-oxide device; about 20 kOhm on} -40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CINT model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l113 lab=VCTRL}
 C {lab_pin.sym} 1300 810 0 0 {name=l114 lab=VSS}
@@ -164,18 +96,3 @@ T {1.1 pF: with the output on C_INT all frame, one frame of slew from the floor 
 C {capa.sym} 1820 780 0 0 {name=CW2 m=1 value=2f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 1820 750 0 0 {name=l117 lab=EN_B}
 C {lab_pin.sym} 1820 810 0 0 {name=l118 lab=VSS}
-C {capa.sym} 0 1040 0 0 {name=CW3 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 0 1010 0 0 {name=l119 lab=PARK}
-C {lab_pin.sym} 0 1070 0 0 {name=l120 lab=VSS}
-C {capa.sym} 260 1040 0 0 {name=CW4 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 260 1010 0 0 {name=l121 lab=BN}
-C {lab_pin.sym} 260 1070 0 0 {name=l122 lab=VSS}
-C {capa.sym} 520 1040 0 0 {name=CW5 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 520 1010 0 0 {name=l123 lab=BT}
-C {lab_pin.sym} 520 1070 0 0 {name=l124 lab=VSS}
-C {capa.sym} 780 1040 0 0 {name=CW6 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 780 1010 0 0 {name=l125 lab=BX}
-C {lab_pin.sym} 780 1070 0 0 {name=l126 lab=VSS}
-C {capa.sym} 1040 1040 0 0 {name=CW7 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1040 1010 0 0 {name=l127 lab=BY}
-C {lab_pin.sym} 1040 1070 0 0 {name=l128 lab=VSS}

@@ -164,6 +164,111 @@ is only 0.165 V wide, so only lock points from 0.465 to 0.63 V keep every
 OTA device saturated, against a lock span of 0.375 to 0.661 V. Gm stays
 within -20% and +23% of its typical 6.05 uS.
 
+Integrator (integrator_park)
+----------------------------
+
+Run on the cells with the thick-oxide enable clamp (the integrator of the
+commit that added this section). The charge per frame is taken at
+V_C = V_R and is nearly all the OTA's systematic output current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Charge per frame, -40 / 27 / 105 C (fC)
+     - Current into VCTRL, worst (nA)
+     - Offset weight
+     - Capacitance on VCTRL (pF)
+   * - ss_hot_low
+     - **0.0224** / 0.0143 / 0.0038
+     - 0.106
+     - 4.34
+     - 1.26
+   * - ff_cold_low
+     - 0.0032 / -0.0035 / **-0.0231**
+     - **-0.266**
+     - 5.12
+     - 1.03
+   * - sf_typ
+     - 0.0079 / 0.0030 / -0.0079
+     - -0.117
+     - 5.01
+     - 1.14
+   * - fs_typ
+     - 0.0000 / -0.0063 / **-0.0220**
+     - **-0.240**
+     - 5.09
+     - 1.14
+   * - ss_bcs_cold_low
+     - **0.0231** / 0.0148 / 0.0040
+     - 0.106
+     - 4.83
+     - 1.03
+   * - ff_wcs_cold_low
+     - 0.0030 / -0.0037 / **-0.0231**
+     - **-0.264**
+     - 5.06
+     - 1.25
+
+The crossings land between tt and the two outer corners: the worst charge
+is 0.023 fC against 0.015, and the current into VCTRL reaches -0.27 nA with
+fast NMOS against the 0.15 nA that the budget sets at fast_hot. Both stand
+in signoff/pending with the corners' figures (integrator-park).
+
+Phase generator (phase_timing)
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DCHG skew (ps)
+     - Gaps RST-DCHG / DCHG-INT / INT-RST (ns)
+     - FOUT duty (%)
+     - Current (uA)
+     - DCHG skew at 200 MHz (ps)
+   * - ss_hot_low
+     - -9.5
+     - 12.41 / 12.75 / 0.29
+     - 49.89
+     - 4.29
+     - -6.0
+   * - ff_cold_low
+     - -1.4
+     - 12.44 / 12.66 / 0.18
+     - 49.95
+     - 4.43
+     - -2.0
+   * - sf_typ
+     - 1.2
+     - 12.44 / 12.65 / 0.18
+     - 49.99
+     - 4.87
+     - 0.9
+   * - fs_typ
+     - -12.5
+     - 12.44 / 12.66 / 0.18
+     - 49.85
+     - 4.85
+     - -12.9
+   * - ss_bcs_cold_low
+     - -11.3
+     - 12.41 / 12.76 / 0.29
+     - 49.88
+     - 4.26
+     - -8.1
+   * - ff_wcs_cold_low
+     - -1.4
+     - 12.44 / 12.66 / 0.18
+     - 49.95
+     - 4.43
+     - -2.0
+
+The phase generator meets its budget at every crossing: DCHG skew of
+12.5 ps or less against 50, at most 4.87 uA against 5, the outputs idle
+with EN low, and it works at 200 MHz. It holds only standard cells, so the
+passives' corner does not move it (ff_cold_low and ff_wcs_cold_low agree).
+
 Passives
 --------
 

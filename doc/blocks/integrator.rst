@@ -2,8 +2,7 @@ Integrator
 ==========
 
 The integrator holds the OTA's input switches, the output switch, C_INT and
-the enable clamp with the buffer that keeps the clamp's inner node at
-VCTRL. The OTA is a separate cell, and its INP, INN and OUT pins meet the
+the thick-oxide enable clamp. The OTA is a separate cell, and its INP, INN and OUT pins meet the
 integrator's pins of the same names at the top level.
 
 Design
@@ -28,13 +27,15 @@ survives the 27 C trim: the ota_offset run gives a sigma of 0.069 mV from
 -40 to 105 C (30 samples, tt), which at a weight of 5 is 0.35 mV of V_C, or
 about 0.08% of f per sigma against the 0.1% allowed.
 
-With EN low, EN_B turns on the stacked clamp MK1/MK2 from VCTRL to VSS and
-opens MON/MOP. While EN is high the clamp's inner node PARK is held at
-VCTRL's voltage by a two-stage unity-gain buffer (MB1/MB2 on MBL1/MBL2,
-then MBO with the Miller capacitor CC), so MK1 has no voltage across it
-and leaks nothing onto VCTRL (design review R22). MBR, a long PMOS with its
-gate on EN_B, biases the buffer with 50 to 100 nA, so it draws about 0.3 uA
-and stops when EN is low. CP (150 fF) keeps the switch kicks on PARK small.
+With EN low, EN_B turns on the clamp MK from VCTRL to VSS and opens
+MON/MOP. MK is a thick-oxide NMOS (sg13_hv_nmos, 0.3 um by 0.45 um): with
+its gate at 0 V and 0.55 V across it, it leaks 15 pA at the fast corner and
+105 C, against 0.65 nA for a thin-oxide switch of 0.3 um by 0.13 um, so it
+needs no inner node held at VCTRL (design review R22). Its on-resistance of
+about 20 kOhm at 1.08 V of gate drive clamps C_INT within tens of
+nanoseconds. The stacked thin-oxide clamp it replaces needed a buffer to
+hold its inner node, and that buffer swung across VCTRL in the loop
+(doc/failures/park_buffer_swing.rst).
 
 C_INT is a 27 um by 27 um cap_cmim (1.09 pF) from VCTRL to VSS, 1.08 to
 1.30 pF on VCTRL in all (cvctrl_pf below). It is sized by the slew from

@@ -32,27 +32,28 @@ loop gain of about 0.1 per frame the loop follows it.
 Fix
 ---
 
-Not landed yet. The output switch now keeps the OTA on C_INT whenever EN is
-high, so OUT sits at VCTRL to within the switch's drop. A third switch
-(MK3, an NMOS of 0.3 um by 0.13 um with its gate on EN) from PARK to OUT
-holds the inner node there without any buffer, as in a T-switch, and the
-buffer with its bias goes.
+First tried, on a side branch that was not merged: a third switch MK3 (an
+NMOS of 0.3 um by 0.13 um with its gate on EN) from PARK to OUT, which sits
+at VCTRL while EN is high, in place of the buffer, as in a T-switch. A 5 us
+scratch loop run from near lock at tt held PARK within 0.05 mV of VCTRL and
+FOUT rose towards lock with no wander (9.455, 9.830 and 9.906 MHz at 1.2, 3
+and 4.8 us after EN). But MK2, the off switch from PARK to VSS, then leaked
+out of OUT through MK3: integrator_park gave -0.29 nA onto VCTRL at tt and
+-1.10 nA at fast_hot, and -0.106 fC per frame at 105 C at fast_hot, against
+0.15 nA and 0.015 fC.
 
-The same 5 us scratch run with that change (buffer removed, CP kept) held
-PARK within 0.05 mV of VCTRL from 0.2 us on, and FOUT rose smoothly towards
-lock with no wander in those 5 us: 9.455 MHz at 1.2 us, 9.830 at 3 us and 9.906 at
-4.8 us after EN, against 9.90 MHz with the buffer at 3 to 4 us followed by
-the fall above. In the first nanoseconds CP (0.2 pF, at 0 V with EN low)
-shared its charge with C_INT and pulled VCTRL from 0.532 V to 0.46 V, so CP
-goes as well.
+Landed: the clamp is one thick-oxide NMOS (sg13_hv_nmos, 0.3 um by
+0.45 um) from VCTRL to VSS with its gate on EN_B, and PARK, the buffer,
+CC and CP are gone. Its threshold is high enough that it does not need an
+inner node held near VCTRL: with 0.55 V across it and its gate at 0 V it
+leaks 15 pA at the fast corner and 105 C, 2.6 pA at tt, against 0.65 nA
+for the thin-oxide 0.3 um by 0.13 um switch (operating point of the single
+devices, scratch deck). On, with EN low, it is about 20 kOhm at 1.08 V of
+gate drive, ample for clamping 1.1 pF while EN is low.
 
-The integrator_park bench on that change (MK3 added, buffer, CC and CP
-removed; schematic, on a side branch that is not merged) shows its cost.
-MK2, the clamp's off switch from PARK to VSS, now leaks out of OUT through
-MK3, so the steady current onto VCTRL grew from -0.17 to -0.29 nA at tt and
-from -0.39 to -1.10 nA at fast_hot, and the charge per frame at 105 C from
--0.015 to -0.027 fC at tt and from -0.035 to -0.106 fC at fast_hot, against
-0.15 nA and 0.015 fC. The T-switch therefore needs an MK2 that leaks far
-less (for example two stacked minimum-L devices), or a buffer that holds
-PARK without slewing across VCTRL, before it can replace the buffer in
-design/integrator.sch.
+integrator_park with it (schematic, ``signoff sim
+signoff/omega_timebase.toml integrator_park --corner C``) gives the same
+figures as with the buffer, because they are nearly all the OTA's
+systematic output current: -0.18, 0.11 and -0.40 nA onto VCTRL at tt,
+slow_cold and fast_hot, and -0.0148, 0.0224 and -0.0362 fC per frame at
+worst. Those stand in signoff/pending (integrator-park) with the OTA.
