@@ -1,27 +1,26 @@
 #!/usr/bin/env python3
-"""Frequency against supply at 27 C: one loop run from near lock with three 4 us plateaus."""
+"""Frequency against supply at 27 C: one 4 us loop run from near lock at each supply level.
+
+The three runs go side by side, each as its own single-threaded ngspice, with the nominal
+codes. Each starts at the VCTRL where the VCO runs at that supply's lock frequency, so that
+it starts within a fraction of a percent of lock. A supply stepped within one run would
+push the VCO by some 6% per 0.24 V, and at a loop time constant of about 0.8 us that step
+would not settle in a plateau of a few microseconds (doc/supply_shares.rst).
+"""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from omega import loop  # noqa: E402
-from omega.measure import supply_sensitivity  # noqa: E402
+from omega.measure import (check_locked, cycle_frequencies, drift, rising_edges,  # noqa: E402
+                           supply_sensitivity)
 
-PLATEAU = 4e-6
-STEP = 1e-6
-LEVELS = (1.2, 1.08, 1.32)
-
-
-def supply_steps():
-    points, time = [], 0.0
-    for index, level in enumerate(LEVELS):
-        if index:
-            time += STEP
-        points += [(time, level), (time + PLATEAU, level)]
-        time += PLATEAU
-    return points
+RUN_LENGTH = 4e-6
+WINDOW = 2e-6
+LEVELS = (1.08, 1.2, 1.32)
 
 
 def main():
@@ -30,17 +29,25 @@ def main():
     codes = loop.design_codes()
     nominal = (codes["coarse_nominal"], codes["fine_nominal"], codes["tc_nominal"])
 
-    start = loop.start_near_lock(header, folder, "27c", temp, LEVELS[0], nominal)
-    steps = supply_steps()
-    table = loop.loop_run(header, folder, "loop_supply", temp, LEVELS[0], nominal, start,
-                          steps[-1][0], supply=steps)
-    sensitivity, freqs, drifts = supply_sensitivity(
-        table["time"], table["fout"], table["vctrl"], table["vdd"], table["source"],
-        levels=tuple(sorted(LEVELS)))
-    for level in sorted(LEVELS):
+    def at_supply(level):
         label = f"{round(level * 100):d}cv"
-        print(f"f_{label}_mhz = {freqs[level] / 1e6:.6f}")
-        print(f"drift_{label}_pct_per_us = {drifts[level] * 100:.5f}")
+        start = loop.start_near_lock(header, folder, label, temp, level, nominal)
+        table = loop.loop_run(header, folder, f"loop_{label}", temp, level, nominal, start,
+                              RUN_LENGTH)
+        time = table["time"]
+        edges = rising_edges(time, table["fout"], 0.5 * level)
+        final = check_locked(time, edges, table["vctrl"], table["vdd"], time[-1] - WINDOW,
+                             time[-1])
+        stamps, cycle = cycle_frequencies(edges)
+        return level, final, drift(stamps, cycle, final, time[-1] - WINDOW, time[-1])
+
+    with ThreadPoolExecutor(max_workers=len(LEVELS)) as pool:
+        results = {level: (final, slope) for level, final, slope in pool.map(at_supply, LEVELS)}
+    for level in LEVELS:
+        label = f"{round(level * 100):d}cv"
+        print(f"f_{label}_mhz = {results[level][0] / 1e6:.6f}")
+        print(f"drift_{label}_pct_per_us = {results[level][1] * 100:.5f}")
+    sensitivity = supply_sensitivity({level: results[level][0] for level in LEVELS})
     print(f"sens_pct_per_v = {sensitivity:.5g}")
     return 0
 

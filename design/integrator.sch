@@ -16,46 +16,46 @@ C {opin.sym} -300 280 0 0 {name=p8 lab=INP}
 C {opin.sym} -300 320 0 0 {name=p9 lab=INN}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=OUT}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=VCTRL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSCN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VC}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INT}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {V_C onto INN during INT} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSCP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=INN}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=INT_B}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VC}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VDD}
-T {equal N and P, minimum size} 220 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MSRN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {equal N and P so their kicks cancel; 1 um, since at ss, -40 C and 1.08 V a 0.15 um pair is 1.7 MOhm at mid-rail} 220 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MSRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VR}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=INT_B}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=INN}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
 T {V_R onto INN otherwise} 480 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MSRP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MSRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=INT}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=VR}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSPN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=VR}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=INT}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
 T {INP gets the same switches and kicks} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSPP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=INP}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=INT_B}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=VR}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MSQN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MSQN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=VR}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=INT_B}
 C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=INP}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MSQP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MSQP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=INP}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=INT}
 C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=VR}

@@ -88,3 +88,14 @@ of the first loop to the end, and add ``klu``. They set it with their own
 omega/loop.py): a 0.5 us run gave the same 2,759 time points whether a
 setting came on the first ``.option`` line, on a second one or from an
 ``option`` command in ``.control``.
+
+The loop runs of omega/loop.py take an operating point with EN low before
+their transient. With KLU that operating point failed at -10 C at tt
+("singular matrix" at the held V_C node, then "timestep too small ... node
+vdd" at the first time point), both with the thick-oxide clamp and with the
+integrator before it, while the sparse solver found it (a 20 ns copy of the
+trim bench's -10 C run, scratch). ``rshunt=1e12`` on the same ``.option``
+line, 1 TOhm from every node to ground, cleared it; 1e15 did not. It puts
+about 0.6 pA on VCTRL, against the OTA's 0.1 to 0.4 nA of systematic
+output current. The lock and loop-sign decks start with ``uic`` and take no
+operating point, so they keep their settings.

@@ -223,7 +223,9 @@ bbias 0 ibias i = 1u
 rbias ibias 0 100meg
 {code_sources(coarse, fine, tc)}
 .ic v(xdut.vctrl)={vctrl_start:.4f}
-.option klu
+* rshunt: KLU found the operating point with EN low singular at some temperatures (-10 C at
+* tt) and the sparse solver did not; 1 TOhm from each node to ground puts 0.6 pA on VCTRL
+.option klu rshunt=1e12
 .control
 set num_threads=1
 save v(fout) v(xdut.vctrl) v(vdd) v(supply)

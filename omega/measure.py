@@ -185,53 +185,19 @@ def mean_current(time, current, fout, vdd, periods=CURRENT_PERIODS):
     return np.trapezoid(values, grid) / (stop - start)
 
 
-def plateaus(time, vdd, levels, tolerance=2e-3):
-    """Longest stretch of time that vdd spends within tolerance of each level."""
-    spans = {}
-    for level in levels:
-        near = np.abs(vdd - level) <= tolerance
-        best = None
-        index = 0
-        while index < len(near):
-            if near[index]:
-                end = index
-                while end + 1 < len(near) and near[end + 1]:
-                    end += 1
-                if best is None or time[end] - time[index] > best[1] - best[0]:
-                    best = (time[index], time[end])
-                index = end + 1
-            else:
-                index += 1
-        if best is None:
-            raise MeasurementError(f"the supply never sits at {level} V")
-        spans[level] = best
-    return spans
+def supply_sensitivity(freqs):
+    """Largest |df/f| per volt between neighbouring supply levels, in %/V.
 
-
-def supply_sensitivity(time, fout, vctrl, vdd, source, levels=(1.08, 1.2, 1.32), window=2e-6,
-                       settle=1e-6):
-    """Largest |df/f| per volt between neighbouring supply plateaus, in %/V.
-
-    Plateaus are found on the source, ahead of its impedance, because the pin ripples
-    with the load current. Each plateau's frequency is the mean over its last window, and
-    its drift (fraction per us) the slope over that window, which tells whether it settled.
+    freqs maps each supply level (V) to the locked frequency there; the frequency at the
+    middle level is the reference.
     """
-    spans = plateaus(time, source, levels)
-    freqs, drifts = {}, {}
-    for level, (begin, end) in spans.items():
-        if end - begin < window + settle:
-            raise MeasurementError(
-                f"the plateau at {level} V lasts {(end - begin) * 1e6:.2f} us, too short to settle")
-        edges = rising_edges(time, fout, 0.5 * level)
-        freqs[level] = check_locked(time, edges, vctrl, vdd, end - window, end)
-        stamps, cycle = cycle_frequencies(edges)
-        drifts[level] = drift(stamps, cycle, freqs[level], end - window, end)
-
-    ordered = sorted(levels)
+    if len(freqs) < 2:
+        raise MeasurementError("the supply sensitivity needs locked frequencies at two supplies")
+    ordered = sorted(freqs)
     middle = ordered[len(ordered) // 2]
     slopes = [abs(freqs[high] - freqs[low]) / freqs[middle] / (high - low)
               for low, high in zip(ordered, ordered[1:])]
-    return max(slopes) * 100.0, freqs, drifts
+    return max(slopes) * 100.0
 
 
 def default_wave():

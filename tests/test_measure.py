@@ -174,64 +174,22 @@ def test_bad_wave_file_fails(name):
 
 # supply sensitivity
 
-def stepped_supply(levels, freqs, hold=4e-6):
-    time = np.arange(0.0, hold * len(levels), STEP)
-    segment = np.minimum((time // hold).astype(int), len(levels) - 1)
-    vdd = np.array(levels)[segment]
-    f = np.array(freqs)[segment]
-    phase = np.cumsum(f) * STEP
-    fout = 0.5 * vdd * (1.0 + np.sin(2.0 * math.pi * phase))
-    return time, fout, np.full_like(time, 0.5), vdd
-
-
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_supply_sensitivity_takes_the_larger_slope(order):
     levels = [1.08, 1.2, 1.32]
     freqs = [10e6 * 1.001, 10e6, 10e6 * 0.997]
-    time, fout, vctrl, vdd = stepped_supply([levels[i] for i in order],
-                                            [freqs[i] for i in order])
-    sensitivity, _, drifts = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
-    assert sensitivity == pytest.approx(0.3 / 0.12, rel=0.02)
-    assert all(abs(value) < 1e-6 for value in drifts.values())
+    sensitivity = measure.supply_sensitivity({levels[i]: freqs[i] for i in order})
+    assert sensitivity == pytest.approx(0.3 / 0.12, rel=1e-6)
 
 
 def test_supply_sensitivity_low_side_larger():
-    time, fout, vctrl, vdd = stepped_supply([1.2, 1.08, 1.32],
-                                            [10e6, 10e6 * 0.996, 10e6 * 1.001])
-    sensitivity, _, _ = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
-    assert sensitivity == pytest.approx(0.4 / 0.12, rel=0.02)
+    sensitivity = measure.supply_sensitivity({1.2: 10e6, 1.08: 10e6 * 0.996, 1.32: 10e6 * 1.001})
+    assert sensitivity == pytest.approx(0.4 / 0.12, rel=1e-6)
 
 
-def test_supply_plateaus_come_from_the_source_not_the_rippling_pin():
-    time, fout, vctrl, source = stepped_supply([1.08, 1.2, 1.32],
-                                               [10e6 * 1.001, 10e6, 10e6 * 0.998])
-    pin = source + 0.005 * np.sin(2.0 * math.pi * 40e6 * time)
-    sensitivity, _, _ = measure.supply_sensitivity(time, fout, vctrl, pin, source)
-    assert sensitivity == pytest.approx(0.2 / 0.12, rel=0.02)
-    with pytest.raises(MeasurementError):
-        measure.supply_sensitivity(time, fout, vctrl, source, pin)
-
-
-def test_supply_plateau_drift():
-    # the 1.08 V plateau still rises by 0.01 %/us
-    time, fout, vctrl, vdd = stepped_supply([1.2, 1.08, 1.32], [10e6, 10e6, 10e6])
-    freq = np.where(np.abs(vdd - 1.08) < 1e-3, 10e6 * (1 + 1e-4 * (time - 4e-6) / 1e-6), 10e6)
-    fout = 0.5 * vdd * (1.0 + np.sin(2.0 * math.pi * np.cumsum(freq) * STEP))
-    _, _, drifts = measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
-    assert drifts[1.08] == pytest.approx(1e-4, rel=0.05)
-    assert abs(drifts[1.32]) < 1e-6
-
-
-def test_supply_short_plateau_fails():
-    time, fout, vctrl, vdd = stepped_supply([1.08, 1.2, 1.32], [10e6] * 3, hold=2.5e-6)
-    with pytest.raises(MeasurementError, match="too short"):
-        measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
-
-
-def test_supply_missing_plateau_fails():
-    time, fout, vctrl, vdd = stepped_supply([1.2, 1.32], [10e6, 10e6])
-    with pytest.raises(MeasurementError, match="never sits"):
-        measure.supply_sensitivity(time, fout, vctrl, vdd, vdd)
+def test_supply_sensitivity_needs_two_supplies():
+    with pytest.raises(MeasurementError, match="two supplies"):
+        measure.supply_sensitivity({1.2: 10e6})
 
 
 # supply current

@@ -11,7 +11,12 @@ Design
 During INT the switch pair MSCN/MSCP puts V_C on INN, and outside INT
 MSRN/MSRP put V_R there. INP sits on V_R through the same four switches
 (MSPN to MSQP), so that both inputs get the same kicks at every edge. All
-input switches are minimum size with equal NMOS and PMOS widths. V_C goes to
+input switches are 1 um wide at minimum L, with equal NMOS and PMOS widths
+so that their kicks cancel. At ss, -40 C and 1.08 V both devices of a pair
+see only 0.54 V of gate drive at mid-rail: a 0.15 um pair is 1.7 MOhm
+there, which against the OTA's 0.35 pF of input capacitance left INP and
+INN with a memory of many frames and caused a 25% overshoot at slow_cold
+(doc/failures/slow_cold_overshoot.rst). At 1 um the pair is 0.17 MOhm. V_C goes to
 the inverting input because f rises with VCTRL: a slow VCO leaves V_C below
 V_R, the OTA sources current and VCTRL rises.
 
@@ -65,9 +70,10 @@ Results
 -------
 
 integrator_park at each corner (``signoff sim signoff/omega_timebase.toml
-integrator_park --corner C``, schematic, with the first OTA). The charge per
-frame is taken at V_C = V_R and includes the OTA's systematic offset, which
-the loop balances like any other charge.
+integrator_park --corner C``, schematic, with the first OTA, the 1 um
+input switches and the thick-oxide clamp). The charge per frame is taken at
+V_C = V_R and includes the OTA's systematic offset, which the loop balances
+like any other charge.
 
 .. list-table::
    :header-rows: 1
@@ -78,39 +84,43 @@ the loop balances like any other charge.
      - fast_hot
      - Budget
    * - charge into C_INT per frame, -40 / 27 / 105 C (fC)
-     - 0.0036 / -0.0019 / -0.0145
-     - 0.0224 / 0.0143 / 0.0038
-     - -0.0059 / -0.0127 / -0.0345
+     - 0.0326 / 0.0372 / 0.0346
+     - 0.0530 / 0.0416 / 0.0347
+     - 0.0630 / 0.0622 / 0.0422
      - 0.015
-   * - worst of the three (fC)
-     - -0.0145
-     - **0.0224**
-     - **-0.0345**
-     - 0.015
-   * - steady current into VCTRL at 27 C, OTA offset and leakage (nA)
-     - -0.17
+   * - spread of the three (fC)
+     - 0.0046
+     - 0.0183
+     - 0.0208
+     - -
+   * - steady current into VCTRL, worst of the three temperatures (nA)
+     - -0.18
      - 0.11
-     - -0.39
+     - -0.40
      - 0.15 at fast_hot
    * - offset weight (1 = counted once)
-     - 5.03
-     - 4.78
-     - 5.40
+     - 5.33
+     - 4.11
+     - 5.52
      -
    * - capacitance on VCTRL (pF)
-     - 1.19
-     - 1.30
-     - 1.08
+     - 1.14
+     - 1.25
+     - 1.03
      -
    * - OTA slew current (nA)
-     - 821
      - 794
-     - 905
+     - 676
+     - 886
      -
 
-At fast_hot the charge per frame moves by 0.029 fC from -40 to 105 C, which
-shifts V_C by about 0.3 mV, or 0.07% of f. It is nearly all the OTA's
-systematic offset current, and it stands in signoff/pending with the
+The 1 um switches put a steady 0.03 to 0.06 fC into C_INT each frame, four
+times the budget, where the 0.15 um switches had put -0.015 to 0.022 fC
+(doc/failures/slow_cold_overshoot.rst has why they went). What survives
+the 27 C trim is the spread over temperature: 0.021 fC at fast_hot, which
+shifts V_C by about 0.2 mV, or 0.035% of f, about what the narrower
+switches left (0.031 fC). The steady current into VCTRL is nearly all the
+OTA's systematic offset current. Both stand in signoff/pending with the
 OTA's output range.
 
 Ports
