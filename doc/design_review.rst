@@ -26,7 +26,7 @@ that the run is not built yet and stands in signoff/pending.
      - V_C (during INT) or V_R goes to the OTA's INP, INN stays on V_R, and
        K_VCO's sign is part of the loop equation.
      - Lock bench from VCTRL at ground (function_tt), the own rows
-       loop_sign_vctrl and loop_sign_fout (a 3 us run at every corner), and
+       loop_sign_vctrl and loop_sign_fout (a 4.5 us run at every corner), and
        the planted fault tests/faults/swapped_ota_inputs.patch, which must
        fail loop_sign_vctrl. The integrator_park bench prints sign_ok. The
        input order itself was reversed by R13.

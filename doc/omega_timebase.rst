@@ -91,12 +91,12 @@ Loop transients run with KLU and a 0.2 ns step cap
      - t_lock_us (from EN), t_start_us (from the ramp), f_err_pct,
        overshoot_pct, fout_peak_pct, drift_pct_per_us
    * - loop_sign
-     - 3 us from EN with VCTRL at ground (operating point with EN low)
+     - 4.4 us from EN with VCTRL at ground (EN at 0.1 us, 4.5 us in all)
      - vctrl_rise_mv, fout_rise_pct
    * - supply
-     - command: from near lock, plateaus of 4 us at 1.2, 1.08 and 1.32 V
-       with 1 us steps, 27 C
-     - sens_pct_per_v, and each plateau's frequency and drift
+     - command: three 4 us runs side by side at 1.08, 1.2 and 1.32 V, each
+       from the VCTRL of its own lock frequency, 27 C
+     - sens_pct_per_v, and each run's frequency and drift over its last 2 us
    * - current
      - command: 6 us from near lock at tt
      - idd_ua, mean of the VDD pin current over the last 50 FOUT periods
