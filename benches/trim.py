@@ -6,7 +6,8 @@ capacitance at each code, coarse with fine at zero and then fine. A second locke
 chosen code corrects the prediction once, and the search is repeated on the corrected one; a
 third run is made only where that moves the code. Four more runs at the corner's supply give
 temp_err_pct, side by side, each as its own single-threaded ngspice. Every loop run lasts 4 us
-and starts near lock. The TC code is the one fixed for the corner's process lot.
+and starts near lock: the first from the VCO's tuning point at its lock period, each later one
+from the last run's VCTRL moved along the VCO's tuning curve. The TC code is the one fixed for the corner's process lot.
 """
 
 import os
@@ -124,11 +125,25 @@ def main():
     tc = loop.lot_tc_code(codes, process)
     print(f"trim_tc_code = {tc}")
 
-    # first locked run: nominal coarse code, fine at zero
+    # first locked run: nominal coarse code, fine at zero, from the VCTRL of its lock period
     first = (codes["coarse_nominal"], 0, tc)
-    start = loop.start_near_lock(header, folder, "first", TRIM_TEMP, TRIM_VDD, first)
+    period = loop.lock_period(header, folder, "period_first", TRIM_TEMP, TRIM_VDD, *first)
+    grid, freqs = loop.vco_curve(header, folder, "vco_first", TRIM_TEMP, TRIM_VDD)
+    start = loop.tuning_point(grid, freqs, 1.0 / period, "vco_first")
     f_first, vctrl_first = locked_frequency(header, folder, "loop_first", TRIM_TEMP, TRIM_VDD,
                                             first, start)
+
+    def start_for(f_target, f_locked, vctrl_locked):
+        """VCTRL for a code expected at f_target, from a run that locked at f_locked.
+
+        The VCO curve gives the step in VCTRL between the two frequencies (CK = 4 FOUT);
+        the locked run's own VCTRL carries the loop's offset. A code 20% away would
+        otherwise start 20% off and not settle within the run.
+        """
+        step = (loop.tuning_point(grid, freqs, 4 * f_target, "vco_first")
+                - loop.tuning_point(grid, freqs, 4 * f_locked, "vco_first"))
+        return vctrl_locked + step
+
     c_first = capacitances(header, folder, "capacitance_first", TRIM_TEMP, TRIM_VDD, tc,
                            [first[:2]])[0]
     coarse, fine, predicted, c_code = search(f_first, c_first, header, folder, "first", tc)
@@ -136,21 +151,27 @@ def main():
 
     # second locked run at that code corrects the prediction once
     f_code, vctrl_code = locked_frequency(header, folder, "loop_code", TRIM_TEMP, TRIM_VDD,
-                                          (coarse, fine, tc), vctrl_first)
+                                          (coarse, fine, tc),
+                                          start_for(predicted, f_first, vctrl_first))
     print(f"first_code_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
     corrected = search(f_code, c_code, header, folder, "corrected", tc)
     if corrected[:2] != (coarse, fine):
         coarse, fine = corrected[:2]
         f_code, vctrl_code = locked_frequency(header, folder, "loop_corrected", TRIM_TEMP,
-                                              TRIM_VDD, (coarse, fine, tc), vctrl_code)
+                                              TRIM_VDD, (coarse, fine, tc),
+                                              start_for(corrected[2], f_code, vctrl_code))
     print(f"trim_coarse_code = {coarse}")
     print(f"trim_fine_code = {fine}")
     print(f"search_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
 
-    # temperature at the corner's supply with the code fixed, the four runs side by side
+    # temperature at the corner's supply with the code fixed, the four runs side by side,
+    # each from the VCO's tuning point at that temperature plus the loop's offset at 27 C
+    offset = vctrl_code - loop.tuning_point(grid, freqs, 4 * f_code, "vco_first")
+
     def at_temperature(temp):
         label = f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
-        start = loop.vctrl_for(header, folder, f"vco_{label}", temp, vdd_corner, 4 * F_TARGET)
+        start = offset + loop.vctrl_for(header, folder, f"vco_{label}", temp, vdd_corner,
+                                        4 * f_code)
         f_temp, _ = locked_frequency(header, folder, f"loop_{label}", temp, vdd_corner,
                                      (coarse, fine, tc), start)
         return label, f_temp

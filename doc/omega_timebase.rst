@@ -131,4 +131,10 @@ locked run at that code corrects the prediction once, the search is run
 again on the corrected prediction, and a third run is made only where that
 moves the code; its frequency is search_f0_err_pct. Four more locked runs at
 -40, -10, 60 and 105 C, at the corner's supply, give temp_err_pct against
-10 MHz. Each run lasts 4 us and starts near lock.
+10 MHz. Each run lasts 4 us and starts near lock: the first at the VCO's
+tuning point for its lock period (the VCO alone, five points of 300 ns),
+each later one at the last run's VCTRL moved along that tuning curve to the
+new code's predicted frequency, and the temperature runs at the VCO's
+tuning point at their temperature plus the loop's offset found at 27 C.
+Started at the last run's VCTRL alone, a code 17 to 20% away from the
+first (slow_cold, fast_hot) left the run still 1.5 to 1.8% off after 4 us.

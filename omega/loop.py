@@ -133,9 +133,13 @@ echo "period_ns = $&period_ns"
     return period
 
 
-def vctrl_for(header, folder, name, temp, vdd, target):
-    """VCTRL at which the VCO alone, loaded by the phase generator, runs at target."""
-    grid = np.linspace(0.1, vdd - 0.1, 9)
+def vco_curve(header, folder, name, temp, vdd):
+    """Tuning curve of the VCO alone, loaded by the phase generator: (VCTRL grid, CK freqs).
+
+    Five points 300 ns long are enough for a start near lock: the loop run settles the
+    rest, and each point costs as much as 0.3 us of loop.
+    """
+    grid = np.linspace(0.2, vdd - 0.2, 5)
     deck = [f"VCO tuning for the loop's start\n{header}{conditions(temp, vdd)}",
             "vsupply vdd 0 {vdd}",
             "ven_drive en_drive 0 pwl(0 0 5n 0 6n {vdd})",
@@ -155,7 +159,7 @@ def vctrl_for(header, folder, name, temp, vdd, target):
             "set wr_vecnames"]
     for index, value in enumerate(grid):
         deck += [f"alter vctrl dc = {value:.4f}",
-                 "tran 0.1n 500n 0 0.2n",
+                 "tran 0.1n 300n 0 0.2n",
                  "let ck = v(ck)",
                  f"wrdata {name}_{index}.txt ck",
                  "destroy all"]
@@ -171,7 +175,13 @@ def vctrl_for(header, folder, name, temp, vdd, target):
             raise spice.SimulationError(
                 f"{name}: the VCO does not run at VCTRL = {grid[index]:.3f} V")
         freqs.append((len(edges) - 1) / (edges[-1] - edges[0]))
-    return tuning_point(grid, np.array(freqs), target, name)
+    return grid, np.array(freqs)
+
+
+def vctrl_for(header, folder, name, temp, vdd, target):
+    """VCTRL at which the VCO alone, loaded by the phase generator, runs at target."""
+    grid, freqs = vco_curve(header, folder, name, temp, vdd)
+    return tuning_point(grid, freqs, target, name)
 
 
 def tuning_point(grid, freqs, target, name="vco"):
