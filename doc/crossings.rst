@@ -7,9 +7,11 @@ combinations that the specification's ranges allow. Their configuration is
 crossings/omega_crossings.toml, outside signoff/, so CI does not run it;
 ``make crossings`` runs each block's shortest bench at every crossing and
 the lock bench at the two crossings where the passives pull against the
-transistors. Every figure here is from the schematic netlists of commit
-c91759c or the same cells, run with ``signoff sim
-crossings/omega_crossings.toml BENCH --corner NAME``.
+transistors. Every figure here is from schematic netlists, run with
+``signoff sim crossings/omega_crossings.toml BENCH --corner NAME``: the VCO,
+OTA and passives sections on the cells of commit c91759c, which those
+blocks keep, and the integrator, phase generator and lock sections on the
+cells they name.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +169,8 @@ within -20% and +23% of its typical 6.05 uS.
 Integrator (integrator_park)
 ----------------------------
 
-Run on the cells with the thick-oxide enable clamp (the integrator of the
-commit that added this section). The charge per frame is taken at
-V_C = V_R and is nearly all the OTA's systematic output current.
+Run on the cells with the thick-oxide enable clamp and the 1 um input
+switches. The charge per frame is taken at V_C = V_R.
 
 .. list-table::
    :header-rows: 1
@@ -180,40 +181,42 @@ V_C = V_R and is nearly all the OTA's systematic output current.
      - Offset weight
      - Capacitance on VCTRL (pF)
    * - ss_hot_low
-     - **0.0224** / 0.0143 / 0.0038
+     - **0.0531** / **0.0416** / **0.0348**
      - 0.106
-     - 4.34
+     - 5.14
      - 1.26
    * - ff_cold_low
-     - 0.0032 / -0.0035 / **-0.0231**
+     - **0.0376** / **0.0410** / **0.0296**
      - **-0.266**
-     - 5.12
+     - 5.34
      - 1.03
    * - sf_typ
-     - 0.0079 / 0.0030 / -0.0079
+     - **0.0505** / **0.0555** / **0.0513**
      - -0.117
-     - 5.01
+     - 5.31
      - 1.14
    * - fs_typ
-     - 0.0000 / -0.0063 / **-0.0220**
+     - **0.0176** / **0.0208** / **0.0163**
      - **-0.240**
-     - 5.09
+     - 5.35
      - 1.14
    * - ss_bcs_cold_low
-     - **0.0231** / 0.0148 / 0.0040
+     - **0.0560** / **0.0436** / **0.0364**
      - 0.106
-     - 4.83
+     - 4.11
      - 1.03
    * - ff_wcs_cold_low
-     - 0.0030 / -0.0037 / **-0.0231**
+     - **0.0353** / **0.0384** / **0.0272**
      - **-0.264**
-     - 5.06
+     - 5.26
      - 1.25
 
-The crossings land between tt and the two outer corners: the worst charge
-is 0.023 fC against 0.015, and the current into VCTRL reaches -0.27 nA with
-fast NMOS against the 0.15 nA that the budget sets at fast_hot. Both stand
-in signoff/pending with the corners' figures (integrator-park).
+As at the corners, the 1 um switches put a steady 0.02 to 0.06 fC into
+C_INT each frame against the 0.015 budget; its spread over -40 to 105 C,
+what survives the trim, is 0.020 fC or less. The current into VCTRL, the
+OTA's systematic output current, reaches -0.27 nA with fast NMOS against
+the 0.15 nA that the budget sets at fast_hot. Both stand in
+signoff/pending (integrator-park).
 
 Phase generator (phase_timing)
 ------------------------------
@@ -283,6 +286,9 @@ the fine section's span, which is 1.23 coarse steps at ff_cold_low against
 Lock (lock bench)
 -----------------
 
+Run on the cells with the thick-oxide enable clamp and the 1 um input
+switches, C_INT 1.09 pF.
+
 .. list-table::
    :header-rows: 1
 
@@ -294,28 +300,22 @@ Lock (lock bench)
      - drift_pct_per_us
      - t_start_us
    * - ss_bcs_cold_low
-     - 12.06
-     - 20.93
-     - **21.39**
-     - **21.39**
-     - **0.0147**
-     - 15.06
+     - 7.70
+     - 20.68
+     - 0.0070
+     - 0.0064
+     - 0.00011
+     - 10.70
    * - ff_wcs_cold_low
-     - 6.67
-     - -17.39
-     - 0.234
-     - 0.234
-     - **-0.0333**
-     - 9.67
+     - 6.82
+     - -17.51
+     - 0.0050
+     - 0.0032
+     - 0.00032
+     - 9.82
 
-Both runs lock, and ff_wcs_cold_low does so from below. At ss_bcs_cold_low
-FOUT overshoots by 21%, as at slow_cold, and its lock point lies near
-0.8 V, beyond the OTA's saturated range (doc/failures/slow_cold_overshoot.rst).
-It lands 12.1 us after EN, at the edge of the bench's 12 us reach. Neither
-crossing is a row of the configuration yet; both stand in signoff/pending.
-
-Not run
--------
-
-integrator_park and phase_timing were not run at the crossings with the
-cells of this commit.
+Both runs lock from below without overshoot and hold lock_drift. With the
+0.15 um input switches ss_bcs_cold_low had overshot by 21.4% and drifted
+by 0.0147%/us, the same slow-switch memory as at slow_cold
+(doc/failures/slow_cold_overshoot.rst). Neither crossing is a row of the
+configuration; the remaining crossing misses stand in signoff/pending.

@@ -157,8 +157,10 @@ OTA's inverting input during INT.
      - serious
      - Loop gain of 0.25 to 0.7 per frame, each plateau's own drift printed,
        and a table of each block's share measured in the loop's conditions.
-     - supply bench (sens_pct_per_v and drift per plateau) at every corner;
-       doc/supply_shares.rst.
+     - supply bench (sens_pct_per_v, and each supply's frequency and drift
+       over its last 2 us, from three 4 us runs that each start near lock)
+       at every corner; doc/supply_shares.rst. The stepped plateaus could
+       not settle: a 0.24 V step pushed the VCO by about 6%.
    * - R15
      - The capacitance-ratio prediction left f0 at -0.68% at fast_hot, so
        temp_error read -0.87% with a temperature span of only 0.19%.
@@ -192,7 +194,8 @@ OTA's inverting input during INT.
        3.0 to 3.75 CPU-hours before block benches.
      - serious
      - One 20 us lock run from power-up per corner for lock_time and startup,
-       supply in three 4 us plateaus, trim runs of 4 us, current 6 us.
+       supply in three 4 us runs side by side, trim runs of 4 us, current
+       6 us, VCO sweeps for the starts of five 300 ns points.
      - .ci/run's CPU time.
    * - R20
      - At slow_cold with g = 0.7 and a 5 MHz floor, one frame of slewing
@@ -202,7 +205,9 @@ OTA's inverting input during INT.
      - Floor of 15 to 25 MHz, and I_slew x T_floor / C_INT below
        (f_lock - f_floor) / K_VCO at every corner.
      - fout_peak and loop_stability at every corner; the slew check in
-       doc/blocks/integrator.rst.
+       doc/blocks/integrator.rst. At slow_cold the loop still overshot by
+       25% until the input switches went from 0.15 to 1 um
+       (doc/failures/slow_cold_overshoot.rst).
    * - R21
      - The 40 MHz point may move only 0.33 V inside the OTA's range, while the
        first VCO's gate drive spread 0.43 V over the corners.
@@ -216,12 +221,14 @@ OTA's inverting input during INT.
        measured 0.361 nA of leakage onto VCTRL another 0.058%. Neither is
        there at the 27 C trim.
      - serious
-     - 0.015 fC a frame and 0.15 nA at fast_hot, the EN clamp's inner node
-       held near VCTRL.
-     - integrator_park at -40, 27 and 105 C at every corner. Its operating
-       point does not show that the park buffer holding the inner node
-       swings across VCTRL in the loop (doc/failures/park_buffer_swing.rst),
-       which the lock bench's lock_drift row does; still open.
+     - 0.015 fC a frame and 0.15 nA at fast_hot. The EN clamp is one
+       thick-oxide NMOS (15 pA off at fast_hot), which needs no inner node
+       held near VCTRL; the buffer that held one swung across VCTRL in the
+       loop (doc/failures/park_buffer_swing.rst).
+     - integrator_park at -40, 27 and 105 C at every corner and crossing;
+       the lock bench's lock_drift row for what an operating point can't
+       show. The charge and current budgets are still missed, both nearly
+       all the OTA's (signoff/pending, integrator-park).
    * - R23
      - A 16 us run with a 5 us band test can only show lock within 11 us of
        EN.
