@@ -4,7 +4,8 @@
 The search predicts the frequency at each code from one locked loop run and the VC node's
 capacitance at each code, coarse with fine at zero and then fine. A second locked run at the
 chosen code corrects the prediction once, and the search is repeated on the corrected one; a
-third run is made only where that moves the code. Four more runs at the corner's supply give
+third run is made only where that moves the code, and of the measured codes the one nearer
+10 MHz is kept. Four more runs at the corner's supply give
 temp_err_pct, side by side, each as its own single-threaded ngspice. Every loop run lasts 4 us
 and starts near lock: the first from the VCO's tuning point at its lock period, each later one
 from the last run's VCTRL moved along the VCO's tuning curve. The TC code is the one fixed for the corner's process lot.
@@ -156,10 +157,13 @@ def main():
     print(f"first_code_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
     corrected = search(f_code, c_code, header, folder, "corrected", tc)
     if corrected[:2] != (coarse, fine):
-        coarse, fine = corrected[:2]
-        f_code, vctrl_code = locked_frequency(header, folder, "loop_corrected", TRIM_TEMP,
-                                              TRIM_VDD, (coarse, fine, tc),
+        f_corr, vctrl_corr = locked_frequency(header, folder, "loop_corrected", TRIM_TEMP,
+                                              TRIM_VDD, (*corrected[:2], tc),
                                               start_for(corrected[2], f_code, vctrl_code))
+        print(f"corrected_code_f0_err_pct = {(f_corr / F_TARGET - 1) * 100:.5f}")
+        # as a tester would, keep whichever measured code lies nearer 10 MHz
+        if abs(f_corr - F_TARGET) < abs(f_code - F_TARGET):
+            (coarse, fine), f_code, vctrl_code = corrected[:2], f_corr, vctrl_corr
     print(f"trim_coarse_code = {coarse}")
     print(f"trim_fine_code = {fine}")
     print(f"search_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")

@@ -129,7 +129,8 @@ coarse code still at or above 10 MHz, then one over the fine code finds the
 nearest fine code, because the fine section can only lower f. A second
 locked run at that code corrects the prediction once, the search is run
 again on the corrected prediction, and a third run is made only where that
-moves the code; its frequency is search_f0_err_pct. Four more locked runs at
+moves the code; of the two measured codes the one nearer 10 MHz is kept,
+and its frequency is search_f0_err_pct. Four more locked runs at
 -40, -10, 60 and 105 C, at the corner's supply, give temp_err_pct against
 10 MHz. Each run lasts 4 us and starts near lock: the first at the VCO's
 tuning point for its lock period (the VCO alone, five points of 300 ns),
