@@ -3,7 +3,46 @@ Supply sensitivity by block
 
 The first loop's supply bench read 1.34 %/V at tt and 2.02 %/V at
 slow_cold, while the rc_frame bench, which drives the RC network from plain
-buffers at fixed temperatures, explained only about 0.12 %/V. The table
+buffers at fixed temperatures, explained only about 0.12 %/V.
+
+Most of that was the bench, not the circuit. It stepped the supply within
+one loop run, and a 0.24 V step pushes the VCO by about 6%, which the loop
+(time constant about 0.8 us at tt) had not settled within a few
+microseconds; on top of it the park buffer made FOUT wander by 0.4%
+(doc/failures/park_buffer_swing.rst). On the circuit with the thick-oxide
+clamp the stepped bench read 3.22 %/V at tt, with the 1.32 V plateau still
+moving by 0.33%/us. The supply bench now makes three 4 us runs side by
+side, one at each supply, each starting at the VCTRL of its own lock
+frequency, and reads the frequency over the last 2 us of each (``signoff
+sim signoff/omega_timebase.toml supply --corner C``, schematic, the cells
+of commit 8394fa0, 27 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner's process
+     - f at 1.08 / 1.2 / 1.32 V (MHz)
+     - Drift over the last 2 us (%/us)
+     - sens_pct_per_v
+   * - tt
+     - 9.9176 / 9.9144 / 9.9099
+     - -0.071 / -0.057 / -0.040
+     - 0.376
+   * - slow_cold
+     - 8.2962 / 8.2924 / 8.2873
+     - -0.107 / -0.092 / -0.061
+     - 0.511
+   * - fast_hot
+     - 12.071 / 12.066 / 12.063
+     - -0.023 / -0.020 / -0.010
+     - 0.299
+
+Each run starts 0.3 to 0.9% from its final frequency, since the start
+ignores the loop's offset, and all three settle along nearly the same path,
+so the differences between them are better known than the frequencies: at
+tt the largest slope is 0.376 %/V from the 2 us means and 0.30 %/V from the
+last 0.5 us of each run. The figures are below the specification's
+1.5 %/V, and below the 1.0 %/V aimed at, at every corner. The table
 below splits the supply dependence of the frequency into each block's share,
 each measured in the loop's own conditions. Figures are the slope of f in
 %/V over 1.08 to 1.2 V and over 1.2 to 1.32 V, at 27 C, at each process
