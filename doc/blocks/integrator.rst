@@ -64,7 +64,11 @@ capacitance on VCTRL from integrator_park and K_VCO of 80 MHz/V, g is
 about 0.10 at tt, 0.14 at slow_cold and 0.07 at fast_hot. That is below the
 plan's 0.25 to 0.7, which a larger g would reach only with a smaller C_INT
 and a jump past lock in the slew. The lock bench's lock times give the
-loop's real settling.
+loop's real settling. With the 1 um switches, C_INT of 0.9, 0.75 and
+0.55 pF settled faster and held lock_drift at every corner, but overshot
+at slow_cold by 1.5, 3.3 and 7.9%, because the OTA goes on sourcing for
+four to five frames after it leaves slew (doc/failures/cint_slew_recovery.rst),
+so C_INT stays at 1.09 pF.
 
 Results
 -------
