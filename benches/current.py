@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply current of the locked loop at the nominal codes, from a 6 us run near lock."""
+"""Supply current of the locked loop at the nominal codes, from a 4 us run near lock."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ from omega import loop  # noqa: E402
 from omega.measure import (CURRENT_PERIODS, NotLocked, check_locked, mean_current,  # noqa: E402
                            rising_edges)
 
-RUN_LENGTH = 6e-6
+RUN_LENGTH = 4e-6
 
 
 def main():

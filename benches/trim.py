@@ -6,7 +6,7 @@ capacitance at each code, coarse with fine at zero and then fine. A second locke
 chosen code corrects the prediction once, and the search is repeated on the corrected one; a
 third run is made only where that moves the code, and of the measured codes the one nearer
 10 MHz is kept. Four more runs at the corner's supply give
-temp_err_pct, side by side, each as its own single-threaded ngspice. Every loop run lasts 4 us
+temp_err_pct, side by side, each as its own single-threaded ngspice. Every loop run lasts 3 us
 and starts near lock: the first from the VCO's tuning point at its lock period, each later one
 from the last run's VCTRL moved along the VCO's tuning curve. The TC code is the one fixed for the corner's process lot.
 """
@@ -25,8 +25,8 @@ from omega.measure import F_TARGET, check_locked, rising_edges  # noqa: E402
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TEMPS = (-40.0, -10.0, 60.0, 105.0)
-RUN_LENGTH = 4e-6
-LOCK_WINDOW = 2e-6
+RUN_LENGTH = 3e-6
+LOCK_WINDOW = 1.5e-6
 COARSE_BITS = loop.COARSE_BITS
 FINE_BITS = loop.FINE_BITS
 conditions = loop.conditions

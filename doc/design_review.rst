@@ -194,8 +194,8 @@ OTA's inverting input during INT.
        3.0 to 3.75 CPU-hours before block benches.
      - serious
      - One 20 us lock run from power-up per corner for lock_time and startup,
-       supply in three 4 us runs side by side, trim runs of 4 us, current
-       6 us, VCO sweeps for the starts of five 300 ns points.
+       supply in three 4 us runs side by side, trim runs of 3 us, current
+       4 us, VCO sweeps for the starts of five 300 ns points.
      - .ci/run's CPU time.
    * - R20
      - At slow_cold with g = 0.7 and a 5 MHz floor, one frame of slewing

@@ -98,10 +98,10 @@ Loop transients run with KLU and a 0.2 ns step cap
        from the VCTRL of its own lock frequency, 27 C
      - sens_pct_per_v, and each run's frequency and drift over its last 2 us
    * - current
-     - command: 6 us from near lock at tt
-     - idd_ua, mean of the VDD pin current over the last 50 FOUT periods
+     - command: 4 us from near lock at tt
+     - idd_ua, mean of the VDD pin current over the last 25 FOUT periods
    * - trim
-     - command: up to seven loop runs of 4 us from near lock
+     - command: up to seven loop runs of 3 us from near lock
      - search_f0_err_pct, temp_err_pct at -40, -10, 60 and 105 C
 
 The post scripts (benches/lock_post.py, benches/loop_sign_post.py, on
@@ -132,10 +132,10 @@ again on the corrected prediction, and a third run is made only where that
 moves the code; of the two measured codes the one nearer 10 MHz is kept,
 and its frequency is search_f0_err_pct. Four more locked runs at
 -40, -10, 60 and 105 C, at the corner's supply, give temp_err_pct against
-10 MHz. Each run lasts 4 us and starts near lock: the first at the VCO's
+10 MHz. Each run lasts 3 us, read over its last 1.5 us, and starts near lock: the first at the VCO's
 tuning point for its lock period (the VCO alone, five points of 300 ns),
 each later one at the last run's VCTRL moved along that tuning curve to the
 new code's predicted frequency, and the temperature runs at the VCO's
 tuning point at their temperature plus the loop's offset found at 27 C.
 Started at the last run's VCTRL alone, a code 17 to 20% away from the
-first (slow_cold, fast_hot) left the run still 1.5 to 1.8% off after 4 us.
+first (slow_cold, fast_hot) left a 4 us run still 1.5 to 1.8% off at its end.

@@ -12,7 +12,7 @@ FINAL_WINDOW = 5e-6        # final frequency and band check taken over this tail
 MIN_RUN = 15e-6            # after EN; shorter runs can't tell a slow lock from a stuck loop
 FOUT_RANGE = 0.30          # final FOUT must lie within this fraction of F_TARGET
 RAIL_MARGIN = 0.1          # VCTRL must end this far from both rails (V)
-CURRENT_PERIODS = 50
+CURRENT_PERIODS = 25
 WAVE_COLUMNS = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
 
 
