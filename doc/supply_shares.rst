@@ -42,7 +42,9 @@ ignores the loop's offset, and all three settle along nearly the same path,
 so the differences between them are better known than the frequencies: at
 tt the largest slope is 0.376 %/V from the 2 us means and 0.30 %/V from the
 last 0.5 us of each run. The figures are below the specification's
-1.5 %/V, and below the 1.0 %/V aimed at, at every corner. The table
+1.5 %/V, and below the 1.0 %/V aimed at, at every corner. The .ci/run of commit dd1db86,
+on the same cells with the VCO sweeps for the starts cut to five points,
+gave 0.334, 0.470 and 0.259 %/V at tt, slow_cold and fast_hot. The table
 below splits the supply dependence of the frequency into each block's share,
 each measured in the loop's own conditions. Figures are the slope of f in
 %/V over 1.08 to 1.2 V and over 1.2 to 1.32 V, at 27 C, at each process
