@@ -15,8 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from omega import loop  # noqa: E402
-from omega.measure import (check_locked, cycle_frequencies, drift, rising_edges,  # noqa: E402
-                           supply_sensitivity)
+from omega.measure import supply_sensitivity  # noqa: E402
 
 RUN_LENGTH = 4e-6
 WINDOW = 2e-6
@@ -29,24 +28,20 @@ def main():
     codes = loop.design_codes()
     nominal = (codes["coarse_nominal"], codes["fine_nominal"], codes["tc_nominal"])
 
+    def label(level):
+        return f"{round(level * 100):d}cv"
+
     def at_supply(level):
-        label = f"{round(level * 100):d}cv"
-        start = loop.start_near_lock(header, folder, label, temp, level, nominal)
-        table = loop.loop_run(header, folder, f"loop_{label}", temp, level, nominal, start,
-                              RUN_LENGTH)
-        time = table["time"]
-        edges = rising_edges(time, table["fout"], 0.5 * level)
-        final = check_locked(time, edges, table["vctrl"], table["vdd"], time[-1] - WINDOW,
-                             time[-1])
-        stamps, cycle = cycle_frequencies(edges)
-        return level, final, drift(stamps, cycle, final, time[-1] - WINDOW, time[-1])
+        start = loop.start_near_lock(header, folder, label(level), temp, level, nominal)
+        final, slope, _ = loop.locked_run(header, folder, f"loop_{label(level)}", temp, level,
+                                          nominal, start, RUN_LENGTH, WINDOW)
+        return level, (final, slope)
 
     with ThreadPoolExecutor(max_workers=len(LEVELS)) as pool:
-        results = {level: (final, slope) for level, final, slope in pool.map(at_supply, LEVELS)}
+        results = dict(pool.map(at_supply, LEVELS))
     for level in LEVELS:
-        label = f"{round(level * 100):d}cv"
-        print(f"f_{label}_mhz = {results[level][0] / 1e6:.6f}")
-        print(f"drift_{label}_pct_per_us = {results[level][1] * 100:.5f}")
+        print(f"f_{label(level)}_mhz = {results[level][0] / 1e6:.6f}")
+        print(f"drift_{label(level)}_pct_per_us = {results[level][1] * 100:.5f}")
     sensitivity = supply_sensitivity({level: results[level][0] for level in LEVELS})
     print(f"sens_pct_per_v = {sensitivity:.5g}")
     return 0

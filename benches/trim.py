@@ -5,10 +5,10 @@ The search predicts the frequency at each code from one locked loop run and the 
 capacitance at each code, coarse with fine at zero and then fine. A second locked run at the
 chosen code corrects the prediction once, and the search is repeated on the corrected one; a
 third run is made only where that moves the code, and of the measured codes the one nearer
-10 MHz is kept. Four more runs at the corner's supply give
-temp_err_pct, side by side, each as its own single-threaded ngspice. Every loop run lasts 3 us
-and starts near lock: the first from the VCO's tuning point at its lock period, each later one
-from the last run's VCTRL moved along the VCO's tuning curve. The TC code is the one fixed for the corner's process lot.
+10 MHz is kept. Four more runs at the corner's supply give temp_err_pct, side by side, each as
+its own single-threaded ngspice. Every loop run lasts 3 us and starts near lock: the first from
+the VCO's tuning point at its lock period, each later one from the last run's VCTRL moved along
+the VCO's tuning curve. The TC code is the one fixed for the corner's process lot.
 """
 
 import os
@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from omega import loop, spice  # noqa: E402
-from omega.measure import F_TARGET, check_locked, rising_edges  # noqa: E402
+from omega.measure import F_TARGET  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -81,11 +81,9 @@ def capacitances(header, folder, name, temp, vdd, tc, points):
 
 def locked_frequency(header, folder, name, temp, vdd, codes, vctrl_start):
     """Final frequency and VCTRL of a short loop run that starts near lock."""
-    table = loop.loop_run(header, folder, name, temp, vdd, codes, vctrl_start, RUN_LENGTH)
-    time, supply = table["time"], table["vdd"]
-    edges = rising_edges(time, table["fout"], 0.5 * vdd)
-    final = check_locked(time, edges, table["vctrl"], supply, time[-1] - LOCK_WINDOW, time[-1])
-    return final, float(table["vctrl"][-1])
+    final, _, vctrl_end = loop.locked_run(header, folder, name, temp, vdd, codes, vctrl_start,
+                                          RUN_LENGTH, LOCK_WINDOW)
+    return final, vctrl_end
 
 
 def binary_search(predict, bits):

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from omega import spice
-from omega.measure import MeasurementError, NotLocked, read_table, rising_edges
+from omega.measure import (MeasurementError, NotLocked, check_locked, cycle_frequencies, drift,
+                           read_table, rising_edges)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COARSE_BITS = 6
@@ -205,20 +206,15 @@ def tuning_point(grid, freqs, target, name="vco"):
     return float(grid[low] + share * (grid[high] - grid[low]))
 
 
-def loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length, supply=None):
+def loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length):
     """Run the loop from VCTRL = vctrl_start and return its waveform as a table.
 
-    codes is (coarse, fine, tc). supply is a PWL list of (time, volts) for the source,
-    which sits behind the host's 10 ohm and 100 pF; by default it holds vdd. The
-    operating point is taken with EN low, and EN rises 0.1 ns in, before the clamp can
-    pull VCTRL away from its initial value.
+    codes is (coarse, fine, tc). The supply source holds vdd behind the host's 10 ohm and
+    100 pF. The operating point is taken with EN low, and EN rises 0.1 ns in, before the
+    clamp can pull VCTRL away from its initial value.
     """
     coarse, fine, tc = codes
-    if supply is None:
-        source = "vsupply supply 0 {vdd}"
-    else:
-        points = " ".join(f"{time:.4e} {volts:.4f}" for time, volts in supply)
-        source = f"vsupply supply 0 pwl({points})"
+    source = "vsupply supply 0 {vdd}"
     deck = f"""Loop run {name}
 {header}{conditions(temp, vdd)}
 .include {ROOT}/design/omega_timebase.spice
@@ -254,6 +250,18 @@ wrdata {name}.txt fout vctrl vdd source isupply
     spice.run(deck, folder, name)
     return read_table(os.path.join(folder, f"{name}.txt"),
                       ["time", "fout", "vctrl", "vdd", "source", "isupply"])
+
+
+def locked_run(header, folder, name, temp, vdd, codes, vctrl_start, length, window):
+    """Loop run from near lock: final frequency and drift (fraction per us) over its last
+    window, and VCTRL at its end. Raises NotLocked unless the run holds lock there."""
+    table = loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length)
+    time = table["time"]
+    edges = rising_edges(time, table["fout"], 0.5 * vdd)
+    final = check_locked(time, edges, table["vctrl"], table["vdd"], time[-1] - window, time[-1])
+    stamps, cycle = cycle_frequencies(edges)
+    slope = drift(stamps, cycle, final, time[-1] - window, time[-1])
+    return final, slope, float(table["vctrl"][-1])
 
 
 def start_near_lock(header, folder, label, temp, vdd, codes):
