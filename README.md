@@ -151,7 +151,9 @@ just before it ends. The run of commit dd1db86 on a clean clone with an empty HO
 and 3 CPU-hours allowed; its verdict was SIGNOFF OPEN, every open item listed in signoff/pending.
 The run before it (commit 9f9b0a7), with trim runs of 4 us and a 6 us current run, took 1664 s and
 11411 s of CPU time, over the 3 CPU-hours, so the trim runs went to 3 us and the current run to
-4 us. Loop transients cost about 40 s of one core per us of loop here (a 20 us lock run takes about
+4 us. The next run, of commit 191a3b5 (a refactor of the bench scripts with the same figures),
+took 1773 s and 11338 s (3.15 CPU-hours) on the same machine, so the CPU budget is not reliably
+met yet (signoff/pending, ci-budget). Loop transients cost about 40 s of one core per us of loop here (a 20 us lock run takes about
 14 minutes), and the trim bench, with up to seven loop runs and five VCO sweeps per corner, is the
 largest share. On a 2-core machine the same CPU time comes to about 80 minutes of wall time. The
 lock bench reaches lock times up to 12 us after EN (see above).
