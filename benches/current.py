@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Supply current of the locked loop at the nominal codes, from a 4 us run near lock."""
+"""Supply current of the locked loop at the nominal codes, from a settled run near lock.
+
+idd_ua is the mean over the run's last 25 FOUT periods, which are also the window that the
+settled gate reads. The run starts at the VCO's tuning point for the lock period, and its
+length follows the corner's loop gain.
+"""
 
 import os
 import sys
@@ -7,26 +12,23 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from omega import loop  # noqa: E402
-from omega.measure import (CURRENT_PERIODS, NotLocked, check_locked, mean_current,  # noqa: E402
-                           rising_edges)
+from omega.measure import CURRENT_PERIODS, mean_current  # noqa: E402
 
-RUN_LENGTH = 4e-6
+WINDOW = CURRENT_PERIODS * loop.FRAME
 
 
 def main():
-    folder, temp, vdd, _ = loop.corner()
+    folder, temp, vdd, process = loop.corner()
     header = loop.corner_header()
     codes = loop.design_codes()
     nominal = (codes["coarse_nominal"], codes["fine_nominal"], codes["tc_nominal"])
 
-    start = loop.start_near_lock(header, folder, "corner", temp, vdd, nominal)
-    table = loop.loop_run(header, folder, "loop_current", temp, vdd, nominal, start, RUN_LENGTH)
-    time, fout, supply = table["time"], table["fout"], table["vdd"]
-    edges = rising_edges(time, fout, 0.5 * vdd)
-    if len(edges) < CURRENT_PERIODS + 1:
-        raise NotLocked(f"fewer than {CURRENT_PERIODS} FOUT periods")
-    check_locked(time, edges, table["vctrl"], supply, edges[-CURRENT_PERIODS - 1], time[-1])
-    idd = mean_current(time, table["isupply"], fout, supply)
+    start, _, _ = loop.start_near_lock(header, folder, "corner", temp, vdd, nominal)
+    run = loop.locked_run(header, folder, "loop_current", temp, vdd, nominal, start,
+                          loop.loop_gain(process), loop.CURVE_START, WINDOW, stretch=True)
+    table = run.table
+    idd = mean_current(table["time"], table["isupply"], table["fout"], table["vdd"])
+    print(f"drift_current_pct_per_us = {run.drift * 100:.5f}")
     print(f"idd_ua = {idd * 1e6:.4f}")
     return 0
 

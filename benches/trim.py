@@ -6,9 +6,14 @@ capacitance at each code, coarse with fine at zero and then fine. A second locke
 chosen code corrects the prediction once, and the search is repeated on the corrected one; a
 third run is made only where that moves the code, and of the measured codes the one nearer
 10 MHz is kept. Four more runs at the corner's supply give temp_err_pct, side by side, each as
-its own single-threaded ngspice. Every loop run lasts 3 us and starts near lock: the first from
-the VCO's tuning point at its lock period, each later one from the last run's VCTRL moved along
-the VCO's tuning curve. The TC code is the one fixed for the corner's process lot.
+its own single-threaded ngspice. The TC code is the one fixed for the corner's process lot.
+
+Every loop run starts near lock and lasts as long as its start error needs at the corner's
+loop gain (omega/loop.py), and gives no figure unless its window has settled. The first starts
+from the VCO's tuning point at its lock period, and each later one at 27 C from the last run's
+VCTRL moved along the VCO's tuning curve. A temperature run starts from two VCO points around
+the expected VCTRL at that temperature plus the loop's offset at 27 C, which is taken against
+two such points at 27 C, so the curve's interpolation error does not enter twice.
 """
 
 import os
@@ -20,12 +25,11 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from omega import loop, spice  # noqa: E402
-from omega.measure import F_TARGET  # noqa: E402
+from omega.measure import F_TARGET, NotLocked  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TEMPS = (-40.0, -10.0, 60.0, 105.0)
-RUN_LENGTH = 3e-6
 LOCK_WINDOW = 1.5e-6
 COARSE_BITS = loop.COARSE_BITS
 FINE_BITS = loop.FINE_BITS
@@ -79,13 +83,6 @@ def capacitances(header, folder, name, temp, vdd, tc, points):
     return values
 
 
-def locked_frequency(header, folder, name, temp, vdd, codes, vctrl_start):
-    """Final frequency and VCTRL of a short loop run that starts near lock."""
-    final, _, vctrl_end = loop.locked_run(header, folder, name, temp, vdd, codes, vctrl_start,
-                                          RUN_LENGTH, LOCK_WINDOW)
-    return final, vctrl_end
-
-
 def binary_search(predict, bits):
     """Largest code whose predicted frequency is still at or above the target, MSB first."""
     code = 0
@@ -117,6 +114,10 @@ def search(reference, reference_caps, header, folder, label, tc):
     return coarse, fine, predict(fine), fine_caps[fine]
 
 
+def label_for(temp):
+    return f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
+
+
 def main():
     folder, _, vdd_corner, process = loop.corner()
     header = loop.corner_header()
@@ -124,20 +125,34 @@ def main():
     tc = loop.lot_tc_code(codes, process)
     print(f"trim_tc_code = {tc}")
 
+    # g scales from the nominal code's lock point to each run's as T_VCO squared
+    period_nominal = loop.lock_period(header, folder, "period_nominal", TRIM_TEMP, TRIM_VDD,
+                                      codes["coarse_nominal"], codes["fine_nominal"], tc)
+
+    def gain(frequency):
+        return loop.loop_gain(process, 4 * frequency * period_nominal)
+
+    def run(name, temp, vdd, code, start, frequency, error, stretch=False):
+        result = loop.locked_run(header, folder, name, temp, vdd, code, start, gain(frequency),
+                                 error, LOCK_WINDOW, stretch)
+        print(f"drift_{name[len('loop_'):]}_pct_per_us = {result.drift * 100:.5f}")
+        return result
+
     # first locked run: nominal coarse code, fine at zero, from the VCTRL of its lock period
     first = (codes["coarse_nominal"], 0, tc)
     period = loop.lock_period(header, folder, "period_first", TRIM_TEMP, TRIM_VDD, *first)
     grid, freqs = loop.vco_curve(header, folder, "vco_first", TRIM_TEMP, TRIM_VDD)
     start = loop.tuning_point(grid, freqs, 1.0 / period, "vco_first")
-    f_first, vctrl_first = locked_frequency(header, folder, "loop_first", TRIM_TEMP, TRIM_VDD,
-                                            first, start)
+    result = run("loop_first", TRIM_TEMP, TRIM_VDD, first, start, 0.25 / period,
+                 loop.CURVE_START)
+    f_first, vctrl_first = result.frequency, loop.resume_vctrl(result)
 
     def start_for(f_target, f_locked, vctrl_locked):
         """VCTRL for a code expected at f_target, from a run that locked at f_locked.
 
         The VCO curve gives the step in VCTRL between the two frequencies (CK = 4 FOUT);
-        the locked run's own VCTRL carries the loop's offset. A code 20% away would
-        otherwise start 20% off and not settle within the run.
+        the locked run's own VCTRL, less its kick at EN, carries the loop's offset. A code
+        20% away would otherwise start 20% off and not settle within the run.
         """
         step = (loop.tuning_point(grid, freqs, 4 * f_target, "vco_first")
                 - loop.tuning_point(grid, freqs, 4 * f_locked, "vco_first"))
@@ -148,16 +163,19 @@ def main():
     coarse, fine, predicted, c_code = search(f_first, c_first, header, folder, "first", tc)
     print(f"predicted_f0_err_pct = {(predicted / F_TARGET - 1) * 100:.5f}")
 
-    # second locked run at that code corrects the prediction once
-    f_code, vctrl_code = locked_frequency(header, folder, "loop_code", TRIM_TEMP, TRIM_VDD,
-                                          (coarse, fine, tc),
-                                          start_for(predicted, f_first, vctrl_first))
+    # second locked run at that code corrects the prediction once; its start error is the
+    # prediction's, up to 0.7% at fast_hot
+    result = run("loop_code", TRIM_TEMP, TRIM_VDD, (coarse, fine, tc),
+                 start_for(predicted, f_first, vctrl_first), predicted, loop.CURVE_START,
+                 stretch=True)
+    f_code, vctrl_code = result.frequency, loop.resume_vctrl(result)
     print(f"first_code_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
     corrected = search(f_code, c_code, header, folder, "corrected", tc)
     if corrected[:2] != (coarse, fine):
-        f_corr, vctrl_corr = locked_frequency(header, folder, "loop_corrected", TRIM_TEMP,
-                                              TRIM_VDD, (*corrected[:2], tc),
-                                              start_for(corrected[2], f_code, vctrl_code))
+        result = run("loop_corrected", TRIM_TEMP, TRIM_VDD, (*corrected[:2], tc),
+                     start_for(corrected[2], f_code, vctrl_code), corrected[2],
+                     loop.LOCAL_START, stretch=True)
+        f_corr, vctrl_corr = result.frequency, loop.resume_vctrl(result)
         print(f"corrected_code_f0_err_pct = {(f_corr / F_TARGET - 1) * 100:.5f}")
         # as a tester would, keep whichever measured code lies nearer 10 MHz
         if abs(f_corr - F_TARGET) < abs(f_code - F_TARGET):
@@ -166,23 +184,41 @@ def main():
     print(f"trim_fine_code = {fine}")
     print(f"search_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
 
-    # temperature at the corner's supply with the code fixed, the four runs side by side,
-    # each from the VCO's tuning point at that temperature plus the loop's offset at 27 C
-    offset = vctrl_code - loop.tuning_point(grid, freqs, 4 * f_code, "vco_first")
+    # loop offset at 27 C against two VCO points, as the temperature runs will take it
+    trimmed = (coarse, fine, tc)
+    vco_27, _ = loop.local_vctrl(header, folder, "trimmed", TRIM_TEMP, TRIM_VDD, 4 * f_code,
+                                 loop.curve_point(grid, freqs, 4 * f_code))
+    offset = vctrl_code - vco_27
+    period_27 = loop.lock_period(header, folder, "period_trimmed", TRIM_TEMP, TRIM_VDD, *trimmed)
 
+    # temperature at the corner's supply with the code fixed, the four runs side by side;
+    # each aims at f_code moved by the RC network's own drift, from its lock period there
     def at_temperature(temp):
-        label = f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
-        start = offset + loop.vctrl_for(header, folder, f"vco_{label}", temp, vdd_corner,
-                                        4 * f_code)
-        f_temp, _ = locked_frequency(header, folder, f"loop_{label}", temp, vdd_corner,
-                                     (coarse, fine, tc), start)
-        return label, f_temp
+        label = label_for(temp)
+        period_temp = loop.lock_period(header, folder, f"period_{label}", temp, vdd_corner,
+                                       *trimmed)
+        target = 4 * f_code * period_27 / period_temp
+        vctrl, error = loop.local_vctrl(header, folder, label, temp, vdd_corner, target,
+                                        loop.curve_point(grid, freqs, target))
+        try:
+            result = loop.locked_run(header, folder, f"loop_{label}", temp, vdd_corner, trimmed,
+                                     offset + vctrl, gain(target / 4), error, LOCK_WINDOW,
+                                     stretch=temp == TEMPS[0])
+        except NotLocked as refusal:
+            return label, refusal
+        return label, result
 
     with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
         results = list(pool.map(at_temperature, TEMPS))
-    for label, f_temp in results:
-        print(f"f_{label}_mhz = {f_temp / 1e6:.6f}")
-        print(f"temp_err_pct = {(f_temp / F_TARGET - 1) * 100:.5f}")
+    refused = [str(result) for _, result in results if isinstance(result, NotLocked)]
+    for label, result in results:
+        if not isinstance(result, NotLocked):
+            print(f"drift_{label}_pct_per_us = {result.drift * 100:.5f}")
+    if refused:
+        raise NotLocked("; ".join(refused))
+    for label, result in results:
+        print(f"f_{label}_mhz = {result.frequency / 1e6:.6f}")
+        print(f"temp_err_pct = {(result.frequency / F_TARGET - 1) * 100:.5f}")
     return 0
 
 

@@ -245,3 +245,158 @@ OTA's inverting input during INT.
      - The OTA's output is connected to C_INT in INT only.
      - Own rows ota_offset and ota_offset_drift (30 samples at every corner);
        population bench with the model.
+
+Third round
+-----------
+
+The third round came from reading the lock waveforms, netlists and loop code
+of the corners as closed on the schematic (commit 42dc927), from a review of
+the revised plan by a reader who had no part in it, and from a trial of its
+first fix on that circuit (R34), whose causes were then read out of the
+circuit (R35 to R39). Its theme is the loop's dynamics: the OTA's memory
+across frames, the VCO's servo and ring feed, and the slow loop they forced,
+which left the near-lock figures unsettled and CI near its CPU budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Folding sources of 0.5 uA under a 0.8 uA tail. In the slew one folding
+       branch turns off, the mirror's gates fall to about 0.26 V and the OTA
+       keeps sourcing for four to five frames after its input reverses
+       (14 fC at slow_cold). C_INT had to stay at 1.1 pF, so g was 0.07 to
+       0.14, lock took 7 to 9 us and the tail still moved 0.0015 to
+       0.009 %/us 15 us after EN.
+     - serious
+     - Tail halved against Gm and folding sources just above it, so no
+       branch turns off in the slew, with lean output branches (R30, R39).
+       C_INT then sized for g of 0.2 to 0.35 (R38).
+     - ota_slew at every corner (follow time, memory charge, late charge);
+       lock_drift, loop_stability and fout_peak at every corner.
+   * - R26
+     - Near-lock figures were read before the run settled. locked_run
+       computed the window's drift and ignored it, and temp_err_pct moved by
+       up to 0.18% at slow_cold when the trim runs went from 4 to 3 us.
+     - serious
+     - No figure unless FOUT's drift over the window is 0.002 %/us or less.
+       One run twice as long at each corner shows the figure moving by less
+       than 0.01%.
+     - pytest cases with a settled and an unsettled tail; the long runs in
+       doc/near_lock_runs.rst.
+   * - R27
+     - The VCO's servo is a two-pole feedback amplifier whose 13 to 14% step
+       overshoot was on record only from scratch decks, so a change to CC1
+       or to the pair's current would pass CI.
+     - serious
+     - A step bench of the servo and an own row of 20% overshoot at every
+       corner, with its 90% time printed.
+     - Own row vco_servo_overshoot on vco_step at every corner.
+   * - R28
+     - ota_offset_drift allowed 0.3 mV as if the offset counted once, but
+       1 mV at INP moves FOUT by 1.27%, so 0.3 mV per sigma is 0.38% of f
+       per sigma.
+     - serious
+     - Limit 0.08 mV, 0.1% of f per sigma at the measured weight.
+     - Own row ota_offset_drift (30 fixed-seed samples).
+   * - R29
+     - CI took 2.5 to 3.15 CPU-hours before the extracted core, the
+       population and the flow; on a 2-core machine 3.15 CPU-hours is about
+       95 of CI's 120 minutes.
+     - serious
+     - Faster loop, each run started from the best VCTRL at hand, run lengths
+       from g and the start error. 2.5 CPU-hours before the core is drawn,
+       2 as the aim.
+     - .ci/run's CPU time, recorded in the README.
+   * - R30
+     - Folding current well above the tail fattens the output branches: at
+       1.2 uA folds each branch carries eight times today's current, the
+       mirror's V_GS rises about 0.17 V and the output range's bottom moves
+       above every 40 MHz point, or the offset grows to about 1.6 mV if the
+       mirror is widened instead, and the gain falls below 66 dB.
+     - serious
+     - No fixed ratio. The branches stay as lean as the slew allows.
+     - ota_dc range, gain and offset at every corner; ota_offset.
+   * - R31
+     - The offset's weight moves with temperature (5.33 at tt, 4.11 at
+       slow_cold), so the 27 C trim removes the offset at one weight only.
+     - serious
+     - The weight is printed at -40, 27 and 105 C at every corner, and the
+       population bench takes each sample's offset times its weight at each
+       temperature.
+     - integrator_park (offset_weight_m40, _27, _105) at every corner; the
+       population bench, which comes with the model (signoff/pending).
+   * - R32
+     - A near-lock run started 0.85% off (a five-point VCO curve) still
+       drifts 0.041 %/us after 2 us at g = 0.25.
+     - serious
+     - g bounded at the nominal code (R38), runs started from an earlier
+       run's VCTRL, each run's length from its g and start error.
+     - R26's settled gate.
+   * - R33
+     - The OTA's noise on VCTRL grows about 1.8 times from 1.14 to 0.40 pF of
+       C_INT. A 12 us lock run can show lock only within 4 us of EN, and the
+       current bench needs 25 locked periods.
+     - minor
+     - Jitter rebudgeted at the chosen C_INT with the jitter bench. Lock run
+       at least 10 us after EN, current run long enough for 25 settled
+       periods.
+     - lock and current benches; the jitter bench comes with the model
+       (signoff/pending).
+   * - R34
+     - A trial on the landed circuit (folds at 0.9 uA, C_INT 0.4 pF) locked
+       in 1.4 to 2.6 us but FOUT overshot by 7.2% at tt and 33% at
+       slow_cold, and the OTA lost its gain (49 to 63 dB) and output range.
+     - serious
+     - The causes were read out of the circuit (R35 to R39), and their rules
+       replace a first reading of the trial.
+     - Lock runs at every corner and at the two lock crossings (fout_peak,
+       loop_stability).
+   * - R35
+     - At a fixed g one slew step in frequency does not depend on K_VCO, and
+       at slow_cold (I_tail/Gm = 104 mV) a step at g = 0.2 is 5.3 MHz, so a
+       rule of three slew steps below lock cannot hold against a 12.2 MHz
+       floor-to-lock gap.
+     - serious
+     - One slew step plus FOUT's overshoot after it stays within 0.7 of the
+       floor-to-lock gap, and the tail comes down against Gm (I_tail/Gm
+       about 80 mV at slow_cold).
+     - ota_dc prints i_tail_over_gm_mv; lock runs at every corner.
+   * - R36
+     - Below its knee the VCO's servo cuts off, x rises to VDD, and coming
+       back takes 0.2 to 0.4 us. On a 0.4 V/us ramp the ring stayed at its
+       floor up to 0.50 V at slow_cold against a static curve that leaves the
+       floor near 0.36 V, then jumped past it.
+     - serious
+     - The servo stays in regulation at every VCTRL from 0 V up.
+     - vco_ramp at every corner and at ff_wcs_cold_low (make crossings).
+   * - R37
+     - The ring copied the current that charges the servo's node b (R1 x C_b
+       about 125 ns), so after a 56 mV step the first frame ran 30% (tt) and
+       42% (slow_cold) of the step beyond its final frequency.
+     - serious
+     - The ring is fed from R1's own current, or MPC's gate is low-passed to
+       match R1 x C_b.
+     - vco_step's ring_overshoot_pct at every corner.
+   * - R38
+     - g scales as T_VCO squared, so at slow_cold's nominal code it is 1.46
+       times its 40 MHz value, and the OTA delivers only 42 to 70% of its
+       charge before the next DCHG. g = 0.5 at 40 MHz would make FOUT run
+       1.3 to 4.6% fast on entering the linear range.
+     - serious
+     - 0.2 <= g <= 0.35 at every corner's nominal-code lock point; the OTA's
+       deadline is the next DCHG window.
+     - The g table in doc/blocks/integrator.rst; ota_slew's late charge;
+       lock runs.
+   * - R39
+     - Raising the folding current lifts the OTA's range above slow_cold's
+       lock point (about 0.51 V); the trial's 0.9 uA folds left no saturated
+       output at all.
+     - serious
+     - Halve the tail first, then folds of about 0.45 uA with lean branches.
+     - ota_dc range at every corner.

@@ -1,19 +1,101 @@
-"""Loop runs for the command benches: decks at a corner, a start near lock, and the run itself."""
+"""Loop runs for the command benches: decks at a corner, a start near lock, and the run itself.
 
+A near-lock run lasts the frames that bring its start error below SETTLED_ERROR at the loop
+gain per frame of LOOP_GAIN, plus the window over which its figure is taken. It gives a
+figure only if FOUT's drift over that window is within measure.SETTLED_DRIFT. A run that is
+refused there gets one continuation from its final VCTRL (less the kick that EN gave it),
+and if that drifts too the figure is refused.
+
+OMEGA_RUN_SCALE (unset or 1 in CI) multiplies the length of the runs that a bench marks as
+stretchable, with the window unchanged. Running a bench once with OMEGA_RUN_SCALE=2 and
+comparing its figures with a CI run shows whether they move by less than 0.01%. For example:
+
+    OMEGA_RUN_SCALE=2 signoff sim signoff/omega_timebase.toml trim --corner slow_cold \
+        --out build/helpers/NAME/trim_slow_cold_long
+"""
+
+import math
 import os
 import sys
+import threading
+from collections import namedtuple
 
 import numpy as np
 
 from omega import spice
-from omega.measure import (MeasurementError, NotLocked, check_locked, cycle_frequencies, drift,
-                           read_table, rising_edges)
+from omega.measure import (MeasurementError, NotLocked, check_locked, check_settled,
+                           cycle_frequencies, drift, read_table, rising_edges, start_error)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COARSE_BITS = 6
 FINE_BITS = 5
 TC_BITS = 4
 PROCESS_TC = {"tt": "tc_tt", "ss": "tc_ss", "ff": "tc_ff"}
+
+# Loop gain per frame at each process lot's nominal-code lock point. These are the plan's
+# floor (0.2), not a measurement: set them from the final circuit's g table.
+LOOP_GAIN = {"tt": 0.2, "ss": 0.2, "ff": 0.2}
+FRAME = 100e-9
+START_FRAMES = 1           # the phase generator's first frame after EN starts from reset
+SETTLED_ERROR = 2e-6       # error left when the window opens
+
+# Start error of a near-lock run by where its VCTRL came from, measured at tt on FOUT's 2nd
+# and 3rd cycles. EN's first frames push VCTRL up by about 1.2 mV (0.3% of f at tt) after
+# the kick, so no start lands closer than that.
+CURVE_START = 0.012        # a five-point VCO curve's tuning point (1.13 to 1.16%)
+LOCAL_START = 0.007        # two VCO points plus an earlier run's offset (-0.09 to +0.59%)
+RESUME_START = 0.004       # an earlier run's final VCTRL less its kick (0.23 to 0.33%)
+KICK_TIME = 30e-9          # VCTRL has taken EN's kick by then, and the first frame is yet to come
+
+VCO_POINT = 300e-9
+VCO_SETTLE = 100e-9
+LOCAL_SPAN = 0.05          # VCO points this far either side of the expected VCTRL (V)
+SCALE_VARIABLE = "OMEGA_RUN_SCALE"
+
+Settled = namedtuple("Settled", "frequency drift vctrl kick start_error length table")
+
+# simulated time of this bench's loop runs and VCO points, in seconds, for its log
+spent = {"loop": 0.0, "vco": 0.0}
+_spent_lock = threading.Lock()
+
+
+def _spend(kind, seconds):
+    with _spent_lock:
+        spent[kind] += seconds
+
+
+def loop_gain(process, frequency_ratio=1.0):
+    """g for a lock frequency frequency_ratio times the nominal code's at this lot.
+
+    g scales as T_VCO squared. Its change with K_VCO along the curve is left out.
+    """
+    gain = LOOP_GAIN.get(process, min(LOOP_GAIN.values()))
+    return gain / frequency_ratio ** 2
+
+
+def run_length(gain, error, window):
+    """Length of a near-lock run: the frames n with (1 - g)^n error below SETTLED_ERROR,
+    the first frame after EN, and the window."""
+    if not 0.0 < gain < 1.0:
+        raise ValueError(f"loop gain {gain} per frame lies outside (0, 1)")
+    if not error > 0.0 or not window > 0.0:
+        raise ValueError(f"start error {error} and window {window} must be positive")
+    frames = math.ceil(math.log(SETTLED_ERROR / error) / math.log(1.0 - gain))
+    return (max(frames, 0) + START_FRAMES) * FRAME + window
+
+
+def run_scale():
+    """Length factor for stretchable runs, from OMEGA_RUN_SCALE."""
+    text = os.environ.get(SCALE_VARIABLE, "").strip()
+    if not text:
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError as error:
+        raise spice.SimulationError(f"{SCALE_VARIABLE}={text!r} is not a number") from error
+    if not 1.0 <= scale <= 10.0:
+        raise spice.SimulationError(f"{SCALE_VARIABLE}={text!r} lies outside 1 to 10")
+    return scale
 
 
 def design_codes():
@@ -134,13 +216,13 @@ echo "period_ns = $&period_ns"
     return period
 
 
-def vco_curve(header, folder, name, temp, vdd):
+def vco_curve(header, folder, name, temp, vdd, grid=None):
     """Tuning curve of the VCO alone, loaded by the phase generator: (VCTRL grid, CK freqs).
 
-    Five points 300 ns long are enough for a start near lock: the loop run settles the
-    rest, and each point costs as much as 0.3 us of loop.
+    The grid defaults to five points from 0.2 V to VDD - 0.2 V, enough for a start near
+    lock. Each point lasts 300 ns and costs as much as 0.3 us of loop.
     """
-    grid = np.linspace(0.2, vdd - 0.2, 5)
+    grid = np.linspace(0.2, vdd - 0.2, 5) if grid is None else np.asarray(grid, dtype=float)
     deck = [f"VCO tuning for the loop's start\n{header}{conditions(temp, vdd)}",
             "vsupply vdd 0 {vdd}",
             "ven_drive en_drive 0 pwl(0 0 5n 0 6n {vdd})",
@@ -160,29 +242,24 @@ def vco_curve(header, folder, name, temp, vdd):
             "set wr_vecnames"]
     for index, value in enumerate(grid):
         deck += [f"alter vctrl dc = {value:.4f}",
-                 "tran 0.1n 300n 0 0.2n",
+                 f"tran 0.1n {VCO_POINT:.4e} 0 0.2n",
                  "let ck = v(ck)",
                  f"wrdata {name}_{index}.txt ck",
                  "destroy all"]
     deck.append(".endc\n.end\n")
     spice.run("\n".join(deck), folder, name)
+    _spend("vco", len(grid) * VCO_POINT)
 
     freqs = []
     for index in range(len(grid)):
         table = read_table(os.path.join(folder, f"{name}_{index}.txt"), ["time", "ck"])
         edges = rising_edges(table["time"], table["ck"], 0.5 * vdd)
-        edges = edges[edges > 100e-9]
+        edges = edges[edges > VCO_SETTLE]
         if len(edges) < 3:
             raise spice.SimulationError(
                 f"{name}: the VCO does not run at VCTRL = {grid[index]:.3f} V")
         freqs.append((len(edges) - 1) / (edges[-1] - edges[0]))
     return grid, np.array(freqs)
-
-
-def vctrl_for(header, folder, name, temp, vdd, target):
-    """VCTRL at which the VCO alone, loaded by the phase generator, runs at target."""
-    grid, freqs = vco_curve(header, folder, name, temp, vdd)
-    return tuning_point(grid, freqs, target, name)
 
 
 def tuning_point(grid, freqs, target, name="vco"):
@@ -204,6 +281,48 @@ def tuning_point(grid, freqs, target, name="vco"):
     low, high = above - 1, above
     share = (target - rising[low]) / (rising[high] - rising[low])
     return float(grid[low] + share * (grid[high] - grid[low]))
+
+
+def local_point(grid, freqs, target, name="vco"):
+    """VCTRL at which the line through two VCO points reaches target.
+
+    Returns None where the points do not rise or target lies more than one point spacing
+    beyond them, so that the caller can fall back to the whole curve.
+    """
+    (v0, v1), (f0, f1) = grid, freqs
+    if not v1 > v0:
+        raise spice.SimulationError(f"{name}: the two VCO points are not in order")
+    if not f1 > f0:
+        return None
+    value = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    spacing = v1 - v0
+    if not v0 - spacing <= value <= v1 + spacing:
+        return None
+    return float(value)
+
+
+def local_vctrl(header, folder, label, temp, vdd, target, centre):
+    """VCTRL at which the VCO alone runs at target (CK), and the start error it is good for.
+
+    Two points around centre cost 0.6 us of loop against 1.5 us for the whole curve, and
+    their secant lands within a few tenths of a percent. Where target lies beyond them the
+    whole curve is run instead.
+    """
+    centre = float(np.clip(centre, 0.2 + LOCAL_SPAN, vdd - 0.2 - LOCAL_SPAN))
+    grid = [centre - LOCAL_SPAN, centre + LOCAL_SPAN]
+    grid, freqs = vco_curve(header, folder, f"vco_{label}", temp, vdd, grid)
+    value = local_point(grid, freqs, target, f"vco_{label}")
+    if value is not None:
+        return value, LOCAL_START
+    print(f"vco_{label}: {target / 1e6:.3f} MHz lies beyond the points at "
+          f"{grid[0]:.3f} and {grid[1]:.3f} V, running the whole curve", file=sys.stderr)
+    grid, freqs = vco_curve(header, folder, f"vco_{label}_whole", temp, vdd)
+    return tuning_point(grid, freqs, target, f"vco_{label}_whole"), CURVE_START
+
+
+def curve_point(grid, freqs, target):
+    """VCTRL on a tuning curve nearest target, clamped to its ends; a centre for local_vctrl."""
+    return float(np.interp(target, np.maximum.accumulate(freqs), grid))
 
 
 def loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length):
@@ -252,23 +371,69 @@ wrdata {name}.txt fout vctrl vdd source isupply
                       ["time", "fout", "vctrl", "vdd", "source", "isupply"])
 
 
-def locked_run(header, folder, name, temp, vdd, codes, vctrl_start, length, window):
-    """Loop run from near lock: final frequency and drift (fraction per us) over its last
-    window, and VCTRL at its end. Raises NotLocked unless the run holds lock there."""
+def window_run(header, folder, name, temp, vdd, codes, vctrl_start, length, window):
+    """One loop run and its figures over the last window, with no settled gate."""
     table = loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length)
+    _spend("loop", length)
     time = table["time"]
+    stop = time[-1]
     edges = rising_edges(time, table["fout"], 0.5 * vdd)
-    final = check_locked(time, edges, table["vctrl"], table["vdd"], time[-1] - window, time[-1])
+    final = check_locked(time, edges, table["vctrl"], table["vdd"], stop - window, stop)
     stamps, cycle = cycle_frequencies(edges)
-    slope = drift(stamps, cycle, final, time[-1] - window, time[-1])
-    return final, slope, float(table["vctrl"][-1])
+    slope = drift(stamps, cycle, final, stop - window, stop)
+    kick = float(np.interp(KICK_TIME, time, table["vctrl"])) - vctrl_start
+    result = Settled(final, slope, float(table["vctrl"][-1]), kick, start_error(edges, final),
+                     length, table)
+    print(f"{name}: {length * 1e6:.2f} us from {vctrl_start:.4f} V, kick {kick * 1e3:+.2f} mV, "
+          f"start error "
+          f"{result.start_error * 100:+.4f}%, drift {slope * 100:+.5f} %/us, "
+          f"FOUT {final / 1e6:.6f} MHz", file=sys.stderr)
+    return result
+
+
+def resume_vctrl(result):
+    """Initial VCTRL that puts a new run at the same code and temperature where result ended.
+
+    EN's rise kicks VCTRL by a few millivolts within 10 ns (-2.1 to -3.5 mV at tt over
+    temperature, about 0.6% of f), so a run started at the last one's final VCTRL would
+    start that far off. We take the kick seen in that run back out.
+    """
+    return result.vctrl - result.kick
+
+
+def locked_run(header, folder, name, temp, vdd, codes, vctrl_start, gain, error, window,
+               stretch=False):
+    """Settled figures of a loop run from near lock, as a Settled tuple.
+
+    The run lasts run_length(gain, error, window), times run_scale() if stretch. If its
+    window still drifts beyond the gate, one continuation is run from resume_vctrl(), with
+    the start error left by that drift or RESUME_START, whichever is larger. Raises
+    NotLocked unless the last run holds lock and has settled.
+    """
+    scale = run_scale() if stretch else 1.0
+    length = scale * run_length(gain, error, window)
+    result = window_run(header, folder, name, temp, vdd, codes, vctrl_start, length, window)
+    try:
+        check_settled({name: result.drift})
+        return result
+    except NotLocked as refusal:
+        print(f"{refusal}, continuing once", file=sys.stderr)
+
+    left = max(RESUME_START, abs(result.drift) * FRAME * 1e6 / gain)
+    length = scale * run_length(gain, left, window)
+    continued = window_run(header, folder, f"{name}_continued", temp, vdd, codes,
+                           resume_vctrl(result), length, window)
+    check_settled({f"{name}_continued": continued.drift})
+    return continued
 
 
 def start_near_lock(header, folder, label, temp, vdd, codes):
-    """VCTRL at which the VCO runs at the lock frequency of these codes."""
+    """VCTRL at which the VCO runs at the lock frequency of these codes on its five-point
+    curve, with that lock period and the curve as (grid, freqs)."""
     coarse, fine, tc = codes
     period = lock_period(header, folder, f"period_{label}", temp, vdd, coarse, fine, tc)
-    return vctrl_for(header, folder, f"vco_{label}", temp, vdd, 1.0 / period)
+    grid, freqs = vco_curve(header, folder, f"vco_{label}", temp, vdd)
+    return tuning_point(grid, freqs, 1.0 / period, f"vco_{label}"), period, (grid, freqs)
 
 
 def corner():
@@ -294,3 +459,6 @@ def run_command(name, main):
     except (spice.SimulationError, MeasurementError, KeyError, OSError) as error:
         print(f"{name}: no figure: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(f"{name}: {spent['loop'] * 1e6:.2f} us of loop runs and "
+              f"{spent['vco'] * 1e6:.2f} us of VCO points", file=sys.stderr)

@@ -13,6 +13,7 @@ MIN_RUN = 15e-6            # after EN; shorter runs can't tell a slow lock from 
 FOUT_RANGE = 0.30          # final FOUT must lie within this fraction of F_TARGET
 RAIL_MARGIN = 0.1          # VCTRL must end this far from both rails (V)
 CURRENT_PERIODS = 25
+SETTLED_DRIFT = 2e-5       # largest drift of a near-lock run's window, fraction per us (0.002 %/us)
 WAVE_COLUMNS = ["time", "fout", "vctrl", "en", "vdd", "source", "isupply"]
 
 
@@ -115,6 +116,42 @@ def drift(stamps, freqs, final, window_start, window_stop):
         raise NotLocked("fewer than 3 cycles to fit a drift to")
     slope = np.polyfit(stamps[inside] * 1e6, freqs[inside], 1)[0]
     return slope / final
+
+
+def start_error(edges, final, skip=1, count=2):
+    """FOUT's error against final over the first whole cycles of a run, after skip cycles.
+
+    The first cycle after EN is left out because the phase generator starts it from reset.
+    """
+    if len(edges) < skip + count + 1:
+        raise NotLocked(f"fewer than {skip + count + 1} FOUT edges for the start error")
+    first = edges[skip:skip + count + 1]
+    return (count / (first[-1] - first[0])) / final - 1.0
+
+
+def check_settled(drifts, limit=SETTLED_DRIFT):
+    """The worst of named window drifts (fraction per us), as (name, drift).
+
+    Raises NotLocked unless every drift lies within limit in magnitude, because a mean
+    taken while FOUT still moves depends on the run's length and not only on the circuit.
+    """
+    if not drifts:
+        raise MeasurementError("no window drift to check")
+    values = {}
+    for name, value in drifts.items():
+        try:
+            values[name] = float(value)
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"{name}: drift {value!r} is not a number") from error
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{name}: drift {value!r} is not finite")
+
+    worst = max(values, key=lambda name: abs(values[name]))
+    if abs(values[worst]) > limit:
+        raise NotLocked(
+            f"{worst}: FOUT drifts {values[worst] * 100:+.5f} %/us over its window, "
+            f"beyond {limit * 100:.4f} %/us")
+    return worst, values[worst]
 
 
 def lock_figures(time, fout, vctrl, vdd, t_start):

@@ -236,3 +236,105 @@ def test_lock_post_prints_figures_only_when_locked(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "=" not in run.stdout
+
+
+# settled gate of near-lock runs
+
+def tail_drift(start_error, tau, length, window=1.5e-6):
+    """Window drift of a first-order approach to 10 MHz, as a near-lock run would show it."""
+    time, fout, _, _, _ = waveform(settling(10e6, start_error, tau), duration=length, en_at=0.0)
+    edges = measure.rising_edges(time, fout, 0.5 * VDD)
+    stop = time[-1]
+    final = measure.mean_frequency(edges, stop - window, stop)
+    stamps, freqs = measure.cycle_frequencies(edges)
+    return measure.drift(stamps, freqs, final, stop - window, stop)
+
+
+def expected_tail_drift(start_error, tau, length, window=1.5e-6):
+    """Mean slope of the error over the window, fraction per us."""
+    rise = math.exp(-(length - window) / tau) - math.exp(-length / tau)
+    return start_error * rise / (window * 1e6)
+
+
+# with tau = 1 us and a 1% start, the window's drift is 0.003 %/us at 6.7 us and
+# 0.0013 %/us at 7.5 us, 1.5 and 0.64 times the gate
+@pytest.mark.parametrize("start_error", [0.01, -0.01])
+def test_tail_still_moving_is_refused(start_error):
+    slope = tail_drift(start_error, 1e-6, 6.7e-6)
+    expected = expected_tail_drift(start_error, 1e-6, 6.7e-6)
+    assert abs(expected) == pytest.approx(3.0e-5, rel=0.05)
+    assert slope == pytest.approx(expected, rel=0.1)
+    sign = "+" if start_error > 0 else "-"
+    with pytest.raises(NotLocked, match=rf"tail: FOUT drifts \{sign}0\.00[23]"):
+        measure.check_settled({"tail": slope})
+
+
+@pytest.mark.parametrize("start_error", [0.01, -0.01])
+def test_settled_tail_is_accepted(start_error):
+    slope = tail_drift(start_error, 1e-6, 7.5e-6)
+    expected = expected_tail_drift(start_error, 1e-6, 7.5e-6)
+    assert abs(expected) == pytest.approx(1.28e-5, rel=0.05)
+    assert slope == pytest.approx(expected, rel=0.1)
+    assert measure.check_settled({"tail": slope}) == ("tail", slope)
+
+
+def test_gate_is_at_0_002_pct_per_us():
+    assert measure.check_settled({"run": 1.9e-5})[1] == 1.9e-5
+    assert measure.check_settled({"run": -1.9e-5})[1] == -1.9e-5
+    for value in (2.1e-5, -2.1e-5):
+        with pytest.raises(NotLocked):
+            measure.check_settled({"run": value})
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_gate_picks_the_larger_drift(order):
+    drifts = {"low": 0.5e-5, "high": -1.5e-5}
+    assert measure.check_settled({name: drifts[name] for name in order}) == ("high", -1.5e-5)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_gate_refuses_on_the_larger_drift(order):
+    drifts = {"low": 0.5e-5, "high": -3e-5}
+    with pytest.raises(NotLocked, match=r"high: FOUT drifts -0\.00300 %/us"):
+        measure.check_settled({name: drifts[name] for name in order})
+
+
+@pytest.mark.parametrize("drifts", [{}, {"run": float("nan")}, {"run": None}, {"run": "fast"},
+                                    {"settled": 1e-6, "run": float("inf")}])
+def test_gate_fails_on_missing_or_garbled_drift(drifts):
+    with pytest.raises(MeasurementError) as caught:
+        measure.check_settled(drifts)
+    assert not isinstance(caught.value, NotLocked)
+
+
+def test_gate_window_with_no_fout_gives_no_drift():
+    # FOUT stops 2 us before the end, so the window holds no cycle
+    time, fout, _, _, _ = waveform(lambda t: np.full_like(t, 10e6), duration=8e-6, en_at=0.0)
+    fout[time > 6e-6] = 0.0
+    edges = measure.rising_edges(time, fout, 0.5 * VDD)
+    stamps, freqs = measure.cycle_frequencies(edges)
+    with pytest.raises(NotLocked, match="fewer than 3"):
+        measure.drift(stamps, freqs, 10e6, 6.5e-6, 8e-6)
+
+
+def test_truncated_loop_wave_fails():
+    with pytest.raises(MeasurementError) as caught:
+        measure.read_table(os.path.join(CASES, "truncated_loop_wave.txt"),
+                           ["time", "fout", "vctrl", "vdd", "source", "isupply"])
+    assert not isinstance(caught.value, NotLocked)
+
+
+# start error of a near-lock run
+
+@pytest.mark.parametrize("offset", [0.004, -0.004])
+def test_start_error_sign_and_size(offset):
+    # 0.4% off for the first 0.5 us, then at 10 MHz
+    time, fout, _, _, _ = waveform(lambda t: np.where(t < 0.5e-6, 10e6 * (1 + offset), 10e6),
+                                   duration=3e-6, en_at=0.0)
+    edges = measure.rising_edges(time, fout, 0.5 * VDD)
+    assert measure.start_error(edges, 10e6) == pytest.approx(offset, rel=0.05)
+
+
+def test_start_error_needs_edges():
+    with pytest.raises(NotLocked, match="start error"):
+        measure.start_error(np.array([1e-7, 2e-7, 3e-7]), 10e6)

@@ -61,7 +61,7 @@ set cvctrl = $&cap
 let cap_pf = cap * 1e12
 echo "cvctrl_pf = $&cap_pf"
 
-* loop sign and gain: V_C 10 mV below V_R (a slow VCO) must raise VCTRL
+* loop sign and gain at the corner's temperature: V_C 10 mV below V_R (a slow VCO) must raise VCTRL
 alter @vph[pulse] = [ 0 $high 20n 0.1n 0.1n 24.9n 100n ]
 alter vsign dc = -10m
 tran 0.1n 1.22u
@@ -71,23 +71,7 @@ let sign = (v_b - v_a) * $cvctrl / 8 * 1e15
 let sign_ok = sign gt 0
 echo "sign_charge_fc = $&sign"
 echo "sign_ok = $&sign_ok"
-set q_sign = $&sign
-
-* a 1 mV offset in series with INP against the same 1 mV on V_C
 alter vsign dc = 0
-tran 0.1n 1.22u
-meas tran v_a find v(vctrl) at=410n
-meas tran v_b find v(vctrl) at=1210n
-let zero = (v_b - v_a) * $cvctrl / 8 * 1e15
-set q_zero = $&zero
-alter voffset dc = 1m
-tran 0.1n 1.22u
-meas tran v_a find v(vctrl) at=410n
-meas tran v_b find v(vctrl) at=1210n
-let offset = (v_b - v_a) * $cvctrl / 8 * 1e15
-let weight = (offset - $q_zero) / (($q_sign - $q_zero) / 10)
-echo "offset_weight = $&weight"
-alter voffset dc = 0
 
 * slew: V_C at ground, so the OTA delivers its largest current during INT
 let vneg = -v(sup)[0] / 2
@@ -98,6 +82,38 @@ meas tran v_b find v(vctrl) at=510n
 let slew = (v_b - v_a) * $cvctrl / 25n * 1e9
 echo "slew_current_na = $&slew"
 alter vsign dc = 0
+
+* offset weight at each temperature: a 1 mV offset in series with INP against 1 mV on V_C
+* The trim removes the offset at 27 C only, so the weight's move with temperature is what is left.
+foreach celsius -40 27 105
+  set temp = $celsius
+  alter vsign dc = -10m
+  tran 0.1n 1.22u
+  meas tran v_a find v(vctrl) at=410n
+  meas tran v_b find v(vctrl) at=1210n
+  let charge = (v_b - v_a) * $cvctrl / 8 * 1e15
+  set q_sign = $&charge
+  alter vsign dc = 0
+  tran 0.1n 1.22u
+  meas tran v_a find v(vctrl) at=410n
+  meas tran v_b find v(vctrl) at=1210n
+  let charge = (v_b - v_a) * $cvctrl / 8 * 1e15
+  set q_zero = $&charge
+  alter voffset dc = 1m
+  tran 0.1n 1.22u
+  meas tran v_a find v(vctrl) at=410n
+  meas tran v_b find v(vctrl) at=1210n
+  let charge = (v_b - v_a) * $cvctrl / 8 * 1e15
+  alter voffset dc = 0
+  let weight = (charge - $q_zero) / (($q_sign - $q_zero) / 10)
+  if $celsius lt 0
+    set name = m40
+  else
+    set name = $celsius
+  end
+  echo "offset_weight_$name = $&weight"
+end
+
 alter @vph[pulse] = [ 0 0 20n 0.1n 0.1n 24.9n 100n ]
 
 * leakage onto VCTRL with INT held low, at each temperature
