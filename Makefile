@@ -15,8 +15,9 @@ CORNER ?= tt
 # crossings of the specification's ranges, outside CI
 CROSSINGS := crossings/omega_crossings.toml
 CROSSING_CORNERS := ss_hot_low ff_cold_low sf_typ fs_typ ss_bcs_cold_low ff_wcs_cold_low
-CROSSING_BENCHES := rc_frame dac_codes divider_codes ota_dc integrator_park vco_tune phase_timing
+CROSSING_BENCHES := rc_frame dac_codes divider_codes ota_dc ota_slew integrator_park vco_tune vco_step phase_timing
 CROSSING_LOCK_CORNERS := ss_bcs_cold_low ff_wcs_cold_low
+CROSSING_RAMP_CORNERS := ff_wcs_cold_low
 
 .PHONY: all netlists bench signoff test check pending crossings clean
 
@@ -47,7 +48,7 @@ check: netlists test
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-# every block bench at every crossing, then the lock run at the two worst; logs in build/crossings
+# every block bench at every crossing, the VCO ramp and the lock run at the worst ones; logs in build/crossings
 crossings: netlists
 	@mkdir -p build/crossings
 	@status=0; \
@@ -56,6 +57,10 @@ crossings: netlists
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep -h "^$$bench $$corner" build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no result"; status=1; }; \
 	  done; \
+	done; \
+	for corner in $(CROSSING_RAMP_CORNERS); do \
+	  signoff sim $(CROSSINGS) vco_ramp --corner $$corner > build/crossings/vco_ramp.$$corner.log 2>&1 || status=1; \
+	  grep -h "^vco_ramp $$corner" build/crossings/vco_ramp.$$corner.log || { echo "vco_ramp $$corner: no result"; status=1; }; \
 	done; \
 	for corner in $(CROSSING_LOCK_CORNERS); do \
 	  signoff sim $(CROSSINGS) lock --corner $$corner > build/crossings/lock.$$corner.log 2>&1 || status=1; \

@@ -557,3 +557,83 @@ C {lab_pin.sym} 1900 1430 0 0 {name=l384 lab=VSS}
 C {capa.sym} 2000 1400 0 0 {name=CW51 m=1 value=2f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 2000 1370 0 0 {name=l385 lab=y3}
 C {lab_pin.sym} 2000 1430 0 0 {name=l386 lab=VSS}
+T {clamp on x} 5600 100 0 0 0.2 0.2 {}
+T {Below the knee MT carries less than its load and x would rise to VDD, turning MP and MPC far off.} 5600 130 0 0 0.2 0.2 {}
+T {MCL holds x a few tens of mV above the level where MP starts to conduct, so x comes back in tens of ns.} 5600 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 300 0 0 {name=MH1 l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 270 0 0 {name=l389 lab=VDD}
+C {lab_pin.sym} 5580 300 0 0 {name=l390 lab=h1}
+C {lab_pin.sym} 5620 330 0 0 {name=l391 lab=h1}
+C {lab_pin.sym} 5620 300 0 0 {name=l392 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5750 300 0 0 {name=MH2 l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5770 270 0 0 {name=l393 lab=VDD}
+C {lab_pin.sym} 5730 300 0 0 {name=l394 lab=h1}
+C {lab_pin.sym} 5770 330 0 0 {name=l395 lab=h1}
+C {lab_pin.sym} 5770 300 0 0 {name=l396 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5900 300 0 0 {name=MH3 l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5920 270 0 0 {name=l397 lab=VDD}
+C {lab_pin.sym} 5880 300 0 0 {name=l398 lab=h1}
+C {lab_pin.sym} 5920 330 0 0 {name=l399 lab=h1}
+C {lab_pin.sym} 5920 300 0 0 {name=l400 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6050 300 0 0 {name=MH4 l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6070 270 0 0 {name=l401 lab=VDD}
+C {lab_pin.sym} 6030 300 0 0 {name=l402 lab=h1}
+C {lab_pin.sym} 6070 330 0 0 {name=l403 lab=h1}
+C {lab_pin.sym} 6070 300 0 0 {name=l404 lab=VDD}
+T {four MP units as a diode at 16 nA, so h1 sits where each MP unit carries 4 nA} 6250 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 450 0 0 {name=MH5 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 420 0 0 {name=l405 lab=h1}
+C {lab_pin.sym} 5580 450 0 0 {name=l406 lab=h}
+C {lab_pin.sym} 5620 480 0 0 {name=l407 lab=h}
+C {lab_pin.sym} 5620 450 0 0 {name=l408 lab=VDD}
+T {replica of MCL, h is h1 less its V_SG} 5650 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 600 0 0 {name=MHS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 570 0 0 {name=l409 lab=h}
+C {lab_pin.sym} 5580 600 0 0 {name=l410 lab=IBIAS}
+C {lab_pin.sym} 5620 630 0 0 {name=l411 lab=hs1}
+C {lab_pin.sym} 5620 600 0 0 {name=l412 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 700 0 0 {name=MHS2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 670 0 0 {name=l413 lab=hs1}
+C {lab_pin.sym} 5580 700 0 0 {name=l414 lab=IBIAS}
+C {lab_pin.sym} 5620 730 0 0 {name=l415 lab=hs2}
+C {lab_pin.sym} 5620 700 0 0 {name=l416 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 800 0 0 {name=MHS3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 770 0 0 {name=l417 lab=hs2}
+C {lab_pin.sym} 5580 800 0 0 {name=l418 lab=IBIAS}
+C {lab_pin.sym} 5620 830 0 0 {name=l419 lab=hs3}
+C {lab_pin.sym} 5620 800 0 0 {name=l420 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 900 0 0 {name=MHS4 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 870 0 0 {name=l421 lab=hs3}
+C {lab_pin.sym} 5580 900 0 0 {name=l422 lab=IBIAS}
+C {lab_pin.sym} 5620 930 0 0 {name=l423 lab=hs4}
+C {lab_pin.sym} 5620 900 0 0 {name=l424 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1000 0 0 {name=MHS5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 970 0 0 {name=l425 lab=hs4}
+C {lab_pin.sym} 5580 1000 0 0 {name=l426 lab=IBIAS}
+C {lab_pin.sym} 5620 1030 0 0 {name=l427 lab=VSS}
+C {lab_pin.sym} 5620 1000 0 0 {name=l428 lab=VSS}
+T {16 nA from IBIAS (10 to 21 nA over the corners), five 0.5/10 um units in series} 5650 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5900 450 0 0 {name=MCL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5920 420 0 0 {name=l429 lab=x}
+C {lab_pin.sym} 5880 450 0 0 {name=l430 lab=h}
+C {lab_pin.sym} 5920 480 0 0 {name=l431 lab=VSS}
+C {lab_pin.sym} 5920 450 0 0 {name=l432 lab=VDD}
+T {clamp, 1/1 um, carries ML's 0.067 uA when MT is off, about four times the current of MH5} 5950 440 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1400 0 0 {name=CW52 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2100 1370 0 0 {name=l433 lab=h1}
+C {lab_pin.sym} 2100 1430 0 0 {name=l434 lab=VSS}
+C {capa.sym} 2200 1400 0 0 {name=CW53 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2200 1370 0 0 {name=l435 lab=h}
+C {lab_pin.sym} 2200 1430 0 0 {name=l436 lab=VSS}
+C {capa.sym} 2300 1400 0 0 {name=CW54 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2300 1370 0 0 {name=l437 lab=hs1}
+C {lab_pin.sym} 2300 1430 0 0 {name=l438 lab=VSS}
+C {capa.sym} 2400 1400 0 0 {name=CW55 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2400 1370 0 0 {name=l439 lab=hs2}
+C {lab_pin.sym} 2400 1430 0 0 {name=l440 lab=VSS}
+C {capa.sym} 2500 1400 0 0 {name=CW56 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2500 1370 0 0 {name=l441 lab=hs3}
+C {lab_pin.sym} 2500 1430 0 0 {name=l442 lab=VSS}
+C {capa.sym} 2600 1400 0 0 {name=CW57 m=1 value=2f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2600 1370 0 0 {name=l443 lab=hs4}
+C {lab_pin.sym} 2600 1430 0 0 {name=l444 lab=VSS}
