@@ -1,4 +1,4 @@
-ota_dc: folded-cascode OTA operating point, gain and output range
+ota_dc: folded-cascode OTA operating point, gain, output range and tail current against Gm
 
 .param vcm={vdd/2}
 
@@ -45,75 +45,62 @@ Vforce out3 0 {vcm}
 
 .control
 set num_threads=1
+
+* devices whose drain moves with OUT or the bias, and diode-connected ones
+* The start-up pair MSU and MKN is off (MKN holds KICK at ground) and is left out.
+set sat = ( xms.nsg13_hv_nmos xm1.nsg13_lv_nmos xm2.nsg13_lv_nmos xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos )
+set sat = ( $sat xmc1.nsg13_lv_pmos xmc2.nsg13_lv_pmos xmn3.nsg13_lv_nmos xmn4.nsg13_lv_nmos )
+set sat = ( $sat xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmnpb.nsg13_lv_nmos xmncp.nsg13_lv_nmos )
+set sat = ( $sat xmpcn.nsg13_lv_pmos xmpx.nsg13_lv_pmos xmkp.nsg13_lv_pmos )
+set diodes = ( xmb.nsg13_lv_nmos xmpb.nsg13_lv_pmos xmpcp.nsg13_lv_pmos xmncn.nsg13_lv_nmos xmnx.nsg13_lv_nmos )
+
 save v(out1) v(inn1) v(inp) v(sup3) i(vsup1) i(vamm) v(out3)
-save @n.x3.xmb.nsg13_lv_nmos[vds] @n.x3.xmb.nsg13_lv_nmos[vdss]
-save @n.x3.xmpb.nsg13_lv_pmos[vds] @n.x3.xmpb.nsg13_lv_pmos[vdss]
-save @n.x3.xmpcp.nsg13_lv_pmos[vds] @n.x3.xmpcp.nsg13_lv_pmos[vdss]
-save @n.x3.xmn3.nsg13_lv_nmos[vds] @n.x3.xmn3.nsg13_lv_nmos[vdss]
-save @n.x3.xmn1.nsg13_lv_nmos[vds] @n.x3.xmn1.nsg13_lv_nmos[vdss]
-save @n.x3.xmt.nsg13_lv_nmos[vds] @n.x3.xmt.nsg13_lv_nmos[vdss]
-save @n.x3.xmnpb.nsg13_lv_nmos[vds] @n.x3.xmnpb.nsg13_lv_nmos[vdss]
-save @n.x3.xmncp.nsg13_lv_nmos[vds] @n.x3.xmncp.nsg13_lv_nmos[vdss]
-save @n.x3.xm1.nsg13_lv_nmos[vds] @n.x3.xm1.nsg13_lv_nmos[vdss]
-save @n.x3.xm2.nsg13_lv_nmos[vds] @n.x3.xm2.nsg13_lv_nmos[vdss]
-save @n.x3.xmn4.nsg13_lv_nmos[vds] @n.x3.xmn4.nsg13_lv_nmos[vdss]
-save @n.x3.xmn2.nsg13_lv_nmos[vds] @n.x3.xmn2.nsg13_lv_nmos[vdss]
-save @n.x3.xmp1.nsg13_lv_pmos[vds] @n.x3.xmp1.nsg13_lv_pmos[vdss]
-save @n.x3.xmp2.nsg13_lv_pmos[vds] @n.x3.xmp2.nsg13_lv_pmos[vdss]
-save @n.x3.xmc1.nsg13_lv_pmos[vds] @n.x3.xmc1.nsg13_lv_pmos[vdss]
-save @n.x3.xmc2.nsg13_lv_pmos[vds] @n.x3.xmc2.nsg13_lv_pmos[vdss]
+save @n.x1.xms.nsg13_hv_nmos[ids] @n.x1.xmp2.nsg13_lv_pmos[ids] @n.x1.xmn2.nsg13_lv_nmos[ids]
+save @n.x1.xm2.nsg13_lv_nmos[cgg]
+foreach dev $sat $diodes
+  save @n.x3.{$dev}[vds] @n.x3.{$dev}[vdss]
+end
 
 * operating point
 op
 let vos = (v(inn1) - v(inp)) * 1000
 let idd = -i(vsup1) * 1e6
+let tail = @n.x1.xms.nsg13_hv_nmos[ids] * 1e9
+let fold = abs(@n.x1.xmp2.nsg13_lv_pmos[ids]) * 1e9
+let sink = @n.x1.xmn2.nsg13_lv_nmos[ids] * 1e9
+let cin = @n.x1.xm2.nsg13_lv_nmos[cgg] * 1e15
 let supply_now = v(sup3)
 set supply = $&supply_now
+set tail = $&tail
 echo "vos_mv = $&vos"
 echo "idd_ua = $&idd"
+echo "i_tail_na = $&tail"
+echo "i_fold_na = $&fold"
+echo "i_sink_na = $&sink"
+echo "cin_ff = $&cin"
 
 * gain and gm well below the output pole
 ac dec 1 0.01 0.01
 let gain = db(v(out1) / v(inp))
 let gm = mag(i(vamm) / v(inp)) * 1e6
+let tail_over_gm = $tail / gm
 echo "gain_db = $&gain"
 echo "gm_us = $&gm"
+echo "i_tail_over_gm_mv = $&tail_over_gm"
 
 * saturation margins against the forced output
 * Diodes are tracked apart because their Vds follows their own Vgs, not OUT.
 dc vforce 0 1.4 0.005
-let margin_mt = abs(@n.x3.xmt.nsg13_lv_nmos[vds]) - @n.x3.xmt.nsg13_lv_nmos[vdss]
-let margin = margin_mt
-let margin_mnpb = abs(@n.x3.xmnpb.nsg13_lv_nmos[vds]) - @n.x3.xmnpb.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - margin_mnpb) * (margin_mnpb lt margin)
-let margin_mncp = abs(@n.x3.xmncp.nsg13_lv_nmos[vds]) - @n.x3.xmncp.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - margin_mncp) * (margin_mncp lt margin)
-let margin_m1 = abs(@n.x3.xm1.nsg13_lv_nmos[vds]) - @n.x3.xm1.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - margin_m1) * (margin_m1 lt margin)
-let margin_m2 = abs(@n.x3.xm2.nsg13_lv_nmos[vds]) - @n.x3.xm2.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - margin_m2) * (margin_m2 lt margin)
-let margin_mn4 = abs(@n.x3.xmn4.nsg13_lv_nmos[vds]) - @n.x3.xmn4.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - margin_mn4) * (margin_mn4 lt margin)
-let margin_mn2 = abs(@n.x3.xmn2.nsg13_lv_nmos[vds]) - @n.x3.xmn2.nsg13_lv_nmos[vdss]
-let margin = margin - (margin - margin_mn2) * (margin_mn2 lt margin)
-let margin_mp1 = abs(@n.x3.xmp1.nsg13_lv_pmos[vds]) - @n.x3.xmp1.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - margin_mp1) * (margin_mp1 lt margin)
-let margin_mp2 = abs(@n.x3.xmp2.nsg13_lv_pmos[vds]) - @n.x3.xmp2.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - margin_mp2) * (margin_mp2 lt margin)
-let margin_mc1 = abs(@n.x3.xmc1.nsg13_lv_pmos[vds]) - @n.x3.xmc1.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - margin_mc1) * (margin_mc1 lt margin)
-let margin_mc2 = abs(@n.x3.xmc2.nsg13_lv_pmos[vds]) - @n.x3.xmc2.nsg13_lv_pmos[vdss]
-let margin = margin - (margin - margin_mc2) * (margin_mc2 lt margin)
-let margin_mb = abs(@n.x3.xmb.nsg13_lv_nmos[vds]) - @n.x3.xmb.nsg13_lv_nmos[vdss]
-let diode = margin_mb
-let margin_mpb = abs(@n.x3.xmpb.nsg13_lv_pmos[vds]) - @n.x3.xmpb.nsg13_lv_pmos[vdss]
-let diode = diode - (diode - margin_mpb) * (margin_mpb lt diode)
-let margin_mpcp = abs(@n.x3.xmpcp.nsg13_lv_pmos[vds]) - @n.x3.xmpcp.nsg13_lv_pmos[vdss]
-let diode = diode - (diode - margin_mpcp) * (margin_mpcp lt diode)
-let margin_mn3 = abs(@n.x3.xmn3.nsg13_lv_nmos[vds]) - @n.x3.xmn3.nsg13_lv_nmos[vdss]
-let diode = diode - (diode - margin_mn3) * (margin_mn3 lt diode)
-let margin_mn1 = abs(@n.x3.xmn1.nsg13_lv_nmos[vds]) - @n.x3.xmn1.nsg13_lv_nmos[vdss]
-let diode = diode - (diode - margin_mn1) * (margin_mn1 lt diode)
+let margin = vector(length(v(out3))) + 1
+foreach dev $sat
+  let margin_dev = abs(@n.x3.{$dev}[vds]) - @n.x3.{$dev}[vdss]
+  let margin = margin - (margin - margin_dev) * (margin_dev lt margin)
+end
+let diode = vector(length(v(out3))) + 1
+foreach dev $diodes
+  let margin_dev = abs(@n.x3.{$dev}[vds]) - @n.x3.{$dev}[vdss]
+  let diode = diode - (diode - margin_dev) * (margin_dev lt diode)
+end
 let out = v(out3)
 let low = -1
 let high = -1
