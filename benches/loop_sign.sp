@@ -7,7 +7,7 @@ vsupply supply 0 {vdd}
 .control
 set num_threads=1
 save v(fout) v(xdut.vctrl) v(en) v(vdd) v(supply)
-tran 0.5n 4.5u 0 0.2n
+tran 0.5n 3u 0 0.2n
 
 set wr_singlescale
 set wr_vecnames

@@ -486,8 +486,10 @@ The tightest points are these.
 
 * The ring still copies the current that charges b, so after a 50 mV step
   its fastest cycle overshoots the final frequency by 66 to 94% of the step
-  (doc/failures/vco_copy_charges_b.rst). Both fixes tried on MPC's gate and
-  on pb broke the ramp through the knee.
+  (doc/failures/vco_copy_charges_b.rst). The fixes tried on MPC's gate and
+  on pb broke the ramp through the knee, and a sensor at R1's foot removed
+  the overshoot but did not hold K_VCO over the corners
+  (doc/failures/vco_foot_sensor.rst).
 * Pushing by the VCO's own supply is -58 to +21%/V against 20%/V
   (doc/failures/vco_supply_pushing.rst).
 

@@ -25,7 +25,7 @@ term is constant, C_b x 0.4 V/us = 0.056 uA in MP, and puts the ring about
 Fix
 ---
 
-Not found yet. Two tries failed on the ramp through the knee.
+Not found yet. Three tries have failed.
 
 * An rppd of R1's geometry in front of MPC's gate cancels the term on a step
   (1% overshoot) but delays the copy's onset at the knee by about one time
@@ -33,7 +33,10 @@ Not found yet. Two tries failed on the ramp through the knee.
 * A MIM from b to pb cancels it on a step (0.5 to 6%) but slows the ring
   below the knee, where b moves and MPC copies nothing
   (vco_pb_cancel_capacitor.rst).
+* Feeding the ring from a sensor at R1's foot removes the term (ring
+  overshoot 0.4 to 3.7%, servo 7 to 9%), but the sensor's copies run at
+  different V_DS and widths, and at slow_cold K_VCO came out at 42 to
+  148 MHz/V and V40 at 0.42 to 0.72 V (vco_foot_sensor.rst).
 
-The remaining route is to feed the ring from R1's own current, which
-needs R1's foot on a mirror input near VSS whose voltage does not enter
-the knee or the 40 MHz point.
+The sensor route remains the most promising one. It needs the sensor, its
+copy and the knee sink at the same V_DS over the corners.

@@ -97,6 +97,22 @@ the final FOUT lies within 30% of 10 MHz, VCTRL ends 0.1 V or more from both rai
 inside the 0.5% band over the last 5 us. So the bench can show lock up to 12 us after EN. That is
 the bench's reach, not the specification's 25 us, and a design that locks later needs a longer run.
 
+## The integrator's output
+
+The specification describes the OTA as switched onto its integrating capacitor during the
+integrate phase. Here the OTA's inputs are switched instead: INN takes V_C during INT and V_R
+otherwise, INP stays on V_R, and the OTA's output stays on C_INT whenever EN is high. We built
+the specification's scheme twice, and both times the output had to be parked at VCTRL between
+INTs. With a park buffer the OTA, which settles over 50 to 100 ns, delivered only 11 to 14% of
+its charge within the 25 ns of INT, so the offset counted about eight times
+(doc/failures/integrator_offset_weight.rst), and the buffer then swung across VCTRL and made FOUT
+wander by 0.4% after lock (doc/failures/park_buffer_swing.rst). With the output on C_INT all frame
+every frame's whole response lands on C_INT. The cost is the offset's weight: between INTs the
+OTA's inputs are equal, so its offset is integrated over the whole frame, and it counts about five
+times at V_C (integrator_park prints the weight at -40, 27 and 105 C). The trim removes it at 27 C,
+and what is left is the offset's drift over temperature times that weight, which the own row
+ota_offset_drift holds to 0.08 mV per sigma (0.1% of f per sigma).
+
 ## Blocks
 
 The block benches are run one corner at a time with `make bench BENCH=NAME CORNER=C`, which calls
