@@ -92,7 +92,7 @@ T {EN clamp: thick-oxide NMOS, 15 pA off at fast_hot and 105 C against 0.65 nA f
 C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CINT model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l113 lab=VCTRL}
 C {lab_pin.sym} 1300 810 0 0 {name=l114 lab=VSS}
-T {0.15 pF, 0.19 pF on VCTRL: g of 0.19 at tt; smaller values rang at tt (R37 ring feed)} 1260 840 0 0 0.2 0.2 {}
+T {0.15 pF, 0.19 pF on VCTRL: g of 0.31 at tt; smaller values rang at tt} 1260 840 0 0 0.2 0.2 {}
 C {capa.sym} 1820 780 0 0 {name=CW2 m=1 value=2f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 1820 750 0 0 {name=l117 lab=EN_B}
 C {lab_pin.sym} 1820 810 0 0 {name=l118 lab=VSS}

@@ -242,9 +242,15 @@ OTA's inverting input during INT.
        at INP moved FOUT by 1.27%, and the offset's drift over temperature
        survives the 27 C trim.
      - serious
-     - The OTA's output is connected to C_INT in INT only.
-     - Own rows ota_offset and ota_offset_drift (30 samples at every corner);
-       population bench with the model.
+     - The OTA's output was connected to C_INT in INT only, and two parking
+       schemes failed (doc/failures/integrator_offset_weight.rst and
+       park_buffer_swing.rst), so the output stays on C_INT all frame and the
+       offset counts 4.1 to 4.8 times. Its drift is held by the tighter
+       ota_offset_drift row (R28), and the weight is printed per temperature
+       (R31).
+     - Own rows ota_offset and ota_offset_drift (30 samples at tt);
+       integrator_park's offset_weight at every corner; population bench
+       with the model.
 
 Third round
 -----------

@@ -91,17 +91,21 @@ Loop transients run with KLU and a 0.2 ns step cap
      - t_lock_us (from EN), t_start_us (from the ramp), f_err_pct,
        overshoot_pct, fout_peak_pct, drift_pct_per_us
    * - loop_sign
-     - 4.4 us from EN with VCTRL at ground (EN at 0.1 us, 4.5 us in all)
+     - 2.9 us from EN with VCTRL at ground (EN at 0.1 us, 3 us in all)
      - vctrl_rise_mv, fout_rise_pct
    * - supply
-     - command: three 4 us runs side by side at 1.08, 1.2 and 1.32 V, each
-       from the VCTRL of its own lock frequency, 27 C
+     - command: a run at 1.2 V from the VCTRL of its lock frequency, then
+       runs at 1.08 and 1.32 V side by side from VCTRL moved by that run's
+       offset, 27 C; each run's length follows the loop gain and its start
+       error
      - sens_pct_per_v, and each run's frequency and drift over its last 2 us
    * - current
-     - command: 4 us from near lock at tt
+     - command: one run from near lock at tt, long enough to settle and hold
+       25 FOUT periods
      - idd_ua, mean of the VDD pin current over the last 25 FOUT periods
    * - trim
-     - command: up to seven loop runs of 3 us from near lock
+     - command: up to seven loop runs from near lock, each as long as its
+       loop gain and start error need
      - search_f0_err_pct, temp_err_pct at -40, -10, 60 and 105 C
 
 The post scripts (benches/lock_post.py, benches/loop_sign_post.py, on
@@ -132,10 +136,23 @@ again on the corrected prediction, and a third run is made only where that
 moves the code; of the two measured codes the one nearer 10 MHz is kept,
 and its frequency is search_f0_err_pct. Four more locked runs at
 -40, -10, 60 and 105 C, at the corner's supply, give temp_err_pct against
-10 MHz. Each run lasts 3 us, read over its last 1.5 us, and starts near lock: the first at the VCO's
-tuning point for its lock period (the VCO alone, five points of 300 ns),
-each later one at the last run's VCTRL moved along that tuning curve to the
-new code's predicted frequency, and the temperature runs at the VCO's
-tuning point at their temperature plus the loop's offset found at 27 C.
-Started at the last run's VCTRL alone, a code 17 to 20% away from the
-first (slow_cold, fast_hot) left a 4 us run still 1.5 to 1.8% off at its end.
+10 MHz. Every run is read over its last 1.5 us and starts near lock: the first
+at the VCO's tuning point for its lock period (the VCO alone, five points of
+300 ns), each later one at the last run's VCTRL less the kick that EN gave it,
+moved along that tuning curve to the new code's predicted frequency, and the
+temperature runs at two VCO points around their expected VCTRL plus the
+loop's offset found at 27 C.
+
+Near-lock runs
+--------------
+
+Each near-lock run (supply, current, trim) lasts enough frames n that
+(1 - g)^n e0 falls below 2e-6, plus its window, where g is the loop gain per
+frame (omega/loop.py, LOOP_GAIN, scaled as T_VCO squared from the nominal
+code) and e0 the start error its start is good for (1.2% from the five-point
+VCO curve, 0.7% from two VCO points, 0.4% from an earlier run's VCTRL). A
+run gives no figure unless FOUT's drift over its window is 0.002 %/us or
+less. One that drifts more is continued once from its final VCTRL, and if
+that drifts too the bench prints no figure. OMEGA_RUN_SCALE=2 doubles the
+trim bench's code and first temperature runs and the supply runs, to check
+outside CI that a figure moves by less than 0.01%.

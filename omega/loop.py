@@ -32,8 +32,9 @@ FINE_BITS = 5
 TC_BITS = 4
 PROCESS_TC = {"tt": "tc_tt", "ss": "tc_ss", "ff": "tc_ff"}
 
-# Loop gain per frame at each process lot's nominal-code lock point, from the g table in
-# doc/blocks/integrator.rst (C_INT of 0.15 pF), rounded down
+# Loop gain per frame at each process lot's nominal-code lock point, taken at about 0.6 of
+# the g table in doc/blocks/integrator.rst, because part of each correction lands a frame
+# late and the formula leaves that out
 LOOP_GAIN = {"tt": 0.17, "ss": 0.2, "ff": 0.12}
 FRAME = 100e-9
 START_FRAMES = 1           # the phase generator's first frame after EN starts from reset

@@ -20,17 +20,23 @@ INN with a memory of many frames and caused a 25% overshoot at slow_cold
 the inverting input because f rises with VCTRL: a slow VCO leaves V_C below
 V_R, the OTA sources current and VCTRL rises.
 
-The OTA's output stays on C_INT through MON/MOP whenever EN is high. We
-first connected it during INT only, with a buffer parking OUT at VCTRL
-between INTs, so that the offset would count once (design review R24). The
-OTA settles over 50 to 100 ns, far longer than the 25 ns of INT, so it
-delivered only 11 to 14% of its charge in INT and the offset counted about
-eight times (doc/failures/integrator_offset_weight.rst). With the output
-on C_INT all frame the whole response lands there, and the offset counts
-about five times (offset_weight below). Its drift over temperature is what
-survives the 27 C trim: the ota_offset run gives a sigma of 0.069 mV from
--40 to 105 C (30 samples, tt), which at a weight of 5 is 0.35 mV of V_C, or
-about 0.08% of f per sigma against the 0.1% allowed.
+The OTA's output stays on C_INT through MON/MOP whenever EN is high. Note
+that the specification describes the OTA as switched onto its integrating
+capacitor during the integrate phase. We built that twice. With the output
+connected in INT only and a buffer parking OUT at VCTRL between INTs, the
+OTA, which settles over 50 to 100 ns, delivered only 11 to 14% of its charge
+within the 25 ns of INT and the offset counted about eight times
+(doc/failures/integrator_offset_weight.rst). The park buffer then swung
+across VCTRL and made FOUT wander after lock, and a T-switch in its place
+leaked onto C_INT (doc/failures/park_buffer_swing.rst, design review R24).
+With the output on C_INT all frame the whole response lands there. What it
+costs is the offset's weight: outside INT the OTA's inputs are equal, so its
+offset is integrated for the whole frame and counts about 4.1 to 4.8 times
+at V_C (offset_weight below, with the OTA without memory). The trim removes
+it at 27 C. What survives is the offset's drift over temperature times that
+weight, and the weight's own move with temperature times the offset. The
+own row ota_offset_drift holds the first to 0.08 mV per sigma (0.056 mV at
+tt, 30 samples), and the population bench will take both per sample.
 
 With EN low, EN_B turns on the clamp MK from VCTRL to VSS and opens
 MON/MOP. MK is a thick-oxide NMOS (sg13_hv_nmos, 0.3 um by 0.45 um): with
@@ -42,42 +48,77 @@ nanoseconds. The stacked thin-oxide clamp it replaces needed a buffer to
 hold its inner node, and that buffer swung across VCTRL in the loop
 (doc/failures/park_buffer_swing.rst).
 
-C_INT is a 27 um by 27 um cap_cmim (1.09 pF) from VCTRL to VSS, 1.08 to
-1.30 pF on VCTRL in all (cvctrl_pf below). It is sized by the slew from
-the floor rather than by the loop gain. Because the OTA's output is on
-C_INT all frame, it sources its full slew current (0.8 to 0.9 uA) for the
-whole 200 ns frame at the floor, and with 0.27 pF one frame moved VCTRL by
-about 0.4 V, past lock: FOUT ran 37% fast 0.8 us after EN in a loop_sign
-run at tt. At 1.1 pF one frame moves VCTRL by 0.12 to 0.17 V, less than
-the distance from the floor to lock (design review R20).
+C_INT is a 10 um by 10 um cap_cmim (0.15 pF) from VCTRL to VSS, 0.18 to
+0.21 pF on VCTRL in all (cvctrl_pf below). It is sized by the loop gain.
+The OTA without memory delivers its tail current times T_INT in each slewing
+frame (8.3 to 8.9 fC, ota_slew), so one slew step moves VCTRL by about
+45 mV, some 4 MHz of CK, well inside the 12 to 19 MHz from the floor to the
+nominal code's lock.
 
 Loop gain
 ~~~~~~~~~
 
 The loop gain per frame is
 
-    g = (Gm T_INT / C) (V_R / (R0 C0)) T_VCO^2 K_VCO C0 / (C0 + C_in)
+    g = T_VCO ln 2 K_VCO V_R q_V / C
 
-with T_INT = T_VCO, R0 C0 = T_VCO / ln 2 and V_R = VDD / 2. With the OTA's
-Gm from ota_dc (6.05, 6.49 and 5.49 uS), C0/(C0 + C_in) of about 0.83, the
-capacitance on VCTRL from integrator_park and K_VCO of 80 MHz/V, g is
-about 0.10 at tt, 0.14 at slow_cold and 0.07 at fast_hot. That is below the
-plan's 0.25 to 0.7, which a larger g would reach only with a smaller C_INT
-and a jump past lock in the slew. The lock bench's lock times give the
-loop's real settling. With the 1 um switches, C_INT of 0.9, 0.75 and
-0.55 pF settled faster and held lock_drift at every corner, but overshot
-at slow_cold by 1.5, 3.3 and 7.9%, because the OTA goes on sourcing for
-four to five frames after it leaves slew (doc/failures/cint_slew_recovery.rst),
-so C_INT stays at 1.09 pF.
+where q_V is the charge that one volt of V_R - V_C puts into C_INT in a
+frame and C the capacitance on VCTRL, with R0 C0 = T_VCO / ln 2. integrator_park
+measures q_V at T_INT = 25 ns (sign_charge_fc over 10 mV), with C0's charge
+sharing with the OTA's input and the OTA's whole settling in it. q_V scales
+with T_INT = T_VCO, so g scales as T_VCO squared, and it is largest at the
+slow corner's nominal code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - q_V at 25 ns (fC/V)
+     - C on VCTRL (pF)
+     - nominal-code lock (CK, MHz)
+     - K_VCO there (MHz/V)
+     - g at the nominal code
+     - g at 40 MHz
+   * - tt
+     - 71.6
+     - 0.193
+     - 40
+     - 81.5
+     - 0.31
+     - 0.31
+   * - slow_cold
+     - 89.8
+     - 0.208
+     - 33
+     - 76
+     - 0.44
+     - 0.30
+   * - fast_hot
+     - 64.0
+     - 0.178
+     - 48
+     - 71
+     - 0.20
+     - 0.30
+
+q_V and C come from integrator_park, K_VCO from vco_tune and vco_step
+(doc/blocks/vco.rst), all schematic. The plan asks for 0.2 to 0.35 at every
+corner's nominal code. The T_VCO squared factor alone spreads g by 2.1 times
+from fast_hot to slow_cold, so slow_cold lies above 0.35 at the C_INT that
+keeps fast_hot at 0.2. A smaller C_INT rang at tt
+(doc/failures/cint_ring_at_tt.rst), because the VCO's ring overshoots on a
+VCTRL step and 19 to 28% of the OTA's charge lands after the next DCHG
+(signoff/pending, loop-gain).
 
 Results
 -------
 
 integrator_park at each corner (``signoff sim signoff/omega_timebase.toml
-integrator_park --corner C``, schematic, with the first OTA, the 1 um
-input switches and the thick-oxide clamp). The charge per frame is taken at
-V_C = V_R and includes the OTA's systematic offset, which the loop balances
-like any other charge.
+integrator_park --corner C``, schematic, commit 6bbd777's cells: the OTA
+without memory, C_INT of 0.15 pF, the 1 um input switches and the
+thick-oxide clamp; tt was run on a copy of the tree with the same cells).
+The charge per frame is taken at V_C = V_R and includes the OTA's
+systematic offset, which the loop balances like any other charge.
 
 .. list-table::
    :header-rows: 1
@@ -88,44 +129,50 @@ like any other charge.
      - fast_hot
      - Budget
    * - charge into C_INT per frame, -40 / 27 / 105 C (fC)
-     - 0.0326 / 0.0372 / 0.0346
-     - 0.0530 / 0.0416 / 0.0347
-     - 0.0630 / 0.0622 / 0.0422
-     - 0.015
+     - 0.0251 / 0.0266 / 0.0245
+     - 0.0422 / 0.0348 / 0.0292
+     - 0.0398 / 0.0378 / 0.0283
+     - 0.015, or a spread of 0.01
    * - spread of the three (fC)
-     - 0.0046
-     - 0.0183
-     - 0.0208
-     - -
+     - 0.0021
+     - 0.0130
+     - 0.0115
+     - 0.01
    * - steady current into VCTRL, worst of the three temperatures (nA)
-     - -0.18
-     - 0.11
-     - -0.40
+     - 0.07
+     - 0.19
+     - -0.21
      - 0.15 at fast_hot
-   * - offset weight (1 = counted once)
-     - 5.33
-     - 4.11
-     - 5.52
+   * - offset weight at -40 / 27 / 105 C (1 = counted once)
+     - 4.68 / 4.73 / 4.78
+     - 4.10 / 4.55 / 4.72
+     - 4.71 / 4.72 / 4.79
+     -
+   * - charge per volt of V_R - V_C at 25 ns, q_V (fC/V)
+     - 71.6
+     - 89.8
+     - 64.0
      -
    * - capacitance on VCTRL (pF)
-     - 1.14
-     - 1.25
-     - 1.03
+     - 0.193
+     - 0.208
+     - 0.178
      -
    * - OTA slew current (nA)
-     - 794
-     - 676
-     - 886
+     - 407
+     - 377
+     - 403
      -
 
-The 1 um switches put a steady 0.03 to 0.06 fC into C_INT each frame, four
-times the budget, where the 0.15 um switches had put -0.015 to 0.022 fC
-(doc/failures/slow_cold_overshoot.rst has why they went). What survives
-the 27 C trim is the spread over temperature: 0.021 fC at fast_hot, which
-shifts V_C by about 0.2 mV, or 0.035% of f, about what the narrower
-switches left (0.031 fC). The steady current into VCTRL is nearly all the
-OTA's systematic offset current. Both stand in signoff/pending with the
-OTA's output range.
+The steady charge is 0.025 to 0.042 fC a frame, above 0.015 fC, and what
+survives the 27 C trim, its spread over temperature, is 0.002 fC at tt
+and 0.012 to 0.013 fC at the outer corners, just above 0.01 fC. At
+fast_hot q_V is 64 fC/V, so 0.012 fC is about 0.2 mV of V_C, or 0.03% of
+f. The steady current into VCTRL, nearly all the OTA's systematic output
+current, is -0.21 nA at fast_hot against 0.15 nA. The offset weight moves
+by 0.6 over temperature at slow_cold (4.10 to 4.72), because INN returns
+slowly after INT through the cold input switches. These stand in
+signoff/pending (integrator-park).
 
 Ports
 -----

@@ -117,9 +117,10 @@ ota_offset_drift holds to 0.08 mV per sigma (0.1% of f per sigma).
 
 The block benches are run one corner at a time with `make bench BENCH=NAME CORNER=C`, which calls
 `signoff sim signoff/omega_timebase.toml NAME --corner C`. The figures below come from those runs on
-the schematic netlists of commit c91759c's cells, except the integrator's rows, which come from the
-cells of commit 8394fa0 (thick-oxide EN clamp, 1 um input switches). Misses are in bold. doc/blocks/ has the full
-tables, and doc/crossings.rst the same benches at the crossings.
+the schematic netlists: the passives' rows from commit c91759c's cells, the OTA's from commit
+96fee89 (the OTA without memory), the VCO's from commit 98fab00 (the clamp on the servo's node x)
+and the integrator's from commit 6bbd777 (C_INT of 0.15 pF). Misses are in bold. doc/blocks/ has
+the full tables, and doc/crossings.rst the same benches at the crossings.
 
 | block | figure (bench) | plan's budget | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -131,18 +132,26 @@ tables, and doc/crossings.rst the same benches at the crossings.
 | cap_dac | fine span in coarse steps (dac_codes) | 1.3 | **1.285** | 1.319 | **1.249** |
 | cap_dac | drift of the held V_C from power-up, as f (dac_settle) | 0.0005%/us | 0.00007%/us | 0.00018%/us | 0.0000%/us |
 | tc_divider | alpha_T at TC codes 0, 8, 15 (divider_codes) | -50 to +50 ppm/K | 54.9, 1.3, -46.2 | 50.4, -4.7, -53.4 | 62.3, 10.7, -35.3 |
-| ota | Gm (ota_dc) | 6 µS ±30% | 6.05 µS | 6.49 µS | 5.49 µS |
-| ota | DC gain (ota_dc) | 66 dB | 77.1 dB | 79.4 dB | 72.8 dB |
-| ota | output range with 50 mV saturation margin (ota_dc) | 0.25 V to VDD - 0.25 V | **0.44 to 0.82 V** | **0.47 to 0.77 V** | **none** |
-| ota | supply current with its bias (ota_dc) | 5 µA | 2.67 µA | 2.45 µA | 2.85 µA |
-| integrator | charge into C_INT per frame at V_C = V_R, worst of -40, 27, 105 °C (integrator_park) | 0.015 fC | **0.0372 fC** | **0.0530 fC** | **0.0630 fC** |
-| integrator | spread of that charge over -40 to 105 °C (integrator_park) | - | 0.0046 fC | 0.0183 fC | 0.0208 fC |
-| integrator | offset weight, 1 = counted once (integrator_park) | 1 | **5.33** | **4.11** | **5.52** |
-| vco | f at VCTRL = 0 (vco_tune) | 15 to 25 MHz | 20.3 MHz | 20.9 MHz | 17.7 MHz |
-| vco | VCTRL at 40 MHz (vco_tune) | 0.35 V to VDD - 0.35 V | 0.539 V | 0.613 V | 0.541 V |
-| vco | K_VCO at 40 MHz (vco_tune) | 120 MHz/V or less | 82.1 MHz/V | 69.0 MHz/V | 75.5 MHz/V |
-| vco | f at VCTRL = VDD - 0.25 V (vco_tune) | 5% above the code-0 lock | 69.9 MHz | 54.1 MHz | 76.5 MHz |
-| vco | supply current at 40 MHz (vco_tune) | 6 µA | 4.01 µA | 3.35 µA | 5.48 µA |
+| ota | Gm (ota_dc) | ±30% of tt | 3.28 µS | 3.54 µS | 2.95 µS |
+| ota | DC gain (ota_dc) | 66 dB | 69.3 dB | 70.1 dB | 67.5 dB |
+| ota | output range with 50 mV saturation margin (ota_dc) | 40 MHz point ±0.1 V | 0.40 to 0.785 V | 0.32 to 0.745 V | **0.505** to 0.82 V |
+| ota | I_tail/Gm (ota_dc) | about 80 mV at slow_cold | 88.9 mV | 74.6 mV | 104.6 mV |
+| ota | supply current with its bias (ota_dc) | 5 µA | 2.75 µA | 2.51 µA | 2.95 µA |
+| ota | output current takes a reversed input's sign after 6 us of slew (ota_slew) | 25 ns | 12.3 ns | 9.2 ns | 18.4 ns |
+| ota | share of an INT's charge later than 37.5 ns after INT (ota_slew) | 10% | **22.2%** | **18.6%** | **28.0%** |
+| integrator | charge into C_INT per frame at V_C = V_R, worst of -40, 27, 105 °C (integrator_park) | 0.015 fC, or a spread of 0.01 fC | 0.0266 fC | 0.0422 fC | 0.0398 fC |
+| integrator | spread of that charge over -40 to 105 °C (integrator_park) | 0.01 fC | 0.0021 fC | **0.0130 fC** | **0.0115 fC** |
+| integrator | offset weight at -40 / 27 / 105 °C (integrator_park) | printed | 4.68 / 4.73 / 4.78 | 4.10 / 4.55 / 4.72 | 4.71 / 4.72 / 4.79 |
+| integrator | loop gain per frame g at the nominal code (integrator_park, vco_tune) | 0.2 to 0.35 | 0.31 | **0.44** | 0.20 |
+| vco | f at VCTRL = 0 (vco_tune) | 15 to 25 MHz | 20.8 MHz | 21.1 MHz | 18.4 MHz |
+| vco | VCTRL at 40 MHz (vco_tune) | 0.35 V to VDD - 0.35 V | 0.538 V | 0.612 V | 0.540 V |
+| vco | K_VCO at 40 MHz (vco_tune) | 120 MHz/V or less | 81.5 MHz/V | 68.8 MHz/V | 74.9 MHz/V |
+| vco | f at VCTRL = VDD - 0.25 V (vco_tune) | 5% above the code-0 lock | 70.0 MHz | 54.2 MHz | 76.5 MHz |
+| vco | supply current at 40 MHz (vco_tune) | 6 µA | 4.02 µA | 3.36 µA | 5.51 µA |
+| vco | servo overshoot on a 20 mV step, and its 90% time (vco_step) | 20% | 14.2%, 60 ns | 13.1%, 53 ns | 13.2%, 64 ns |
+| vco | ring overshoot after a 50 mV step, of the step (vco_step) | 20% | **76%** | **94%** | **66%** |
+| vco | pushing by VDD at the 40 MHz point (vco_step) | 20 %/V | **-48.4 %/V** | **+21.3 %/V** | **-58.2 %/V** |
+| vco | lag behind the static curve on a 0.4 V/us ramp (vco_ramp) | 100 ns | 37 ns | 37 ns | 69 ns |
 
 The mismatch rows (ota_offset, ota_offset_drift, divider_tc_match, divider_ratio_match, rc_f0_match
 and switch_match) are own rows of signoff/omega_timebase.toml with 30 fixed-seed samples, which
