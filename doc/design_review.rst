@@ -293,8 +293,8 @@ which left the near-lock figures unsettled and CI near its CPU budget.
      - No figure unless FOUT's drift over the window is 0.002 %/us or less.
        One run twice as long at each corner shows the figure moving by less
        than 0.01%.
-     - pytest cases with a settled and an unsettled tail; the long runs in
-       doc/near_lock_runs.rst.
+     - pytest cases with a settled and an unsettled tail; the twice-length
+       runs are not run yet (signoff/pending, near-lock-long-runs).
    * - R27
      - The VCO's servo is a two-pole feedback amplifier whose 13 to 14% step
        overshoot was on record only from scratch decks, so a change to CC1
