@@ -186,7 +186,9 @@ about 14 minutes). Each near-lock run now lasts as long as its loop gain and sta
 5.5 to 9 us today, and the trim bench, with up to seven such runs per corner and a continuation
 wherever a window still drifts, is the largest share (49 to 55 us of loop per corner). On a 2-core
 machine this CPU time would come to about 150 minutes of wall time, over CI's 120. The lock bench
-reaches lock times up to 12 us after EN (see above).
+reaches lock times up to 12 us after EN (see above). A second run, of commit f3a4160 (the same
+cells and benches, with the list mended), took 2260 s and 14902 s of CPU (4.1 CPU-hours) on a clean
+clone with an empty HOME and ended SIGNOFF OPEN, every open item listed in signoff/pending.
 
 While designing, one bench runs at one corner with `make bench BENCH=lock CORNER=tt`.
 
