@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from omega import loop  # noqa: E402
 from omega.measure import NotLocked, supply_sensitivity  # noqa: E402
 
-WINDOW = 2e-6
+WINDOW = 0.8e-6
 LEVELS = (1.08, 1.2, 1.32)
 MIDDLE = 1.2
 
@@ -48,25 +48,17 @@ def main():
     # outer supplies side by side, each aimed at its own lock period
     def at_supply(level):
         period = loop.lock_period(header, folder, f"period_{label(level)}", temp, level, *nominal)
-        aim = target * period_middle / period
-        vctrl, error = loop.local_vctrl(header, folder, label(level), temp, level, aim,
-                                        loop.curve_point(grid, freqs, aim))
-        try:
-            return level, loop.locked_run(header, folder, f"loop_{label(level)}", temp, level,
-                                          nominal, offset + vctrl, gain, error, WINDOW,
-                                          stretch=True)
-        except NotLocked as refusal:
-            return level, refusal
+        return level, loop.aimed_run(header, folder, label(level), temp, level, nominal,
+                                     target * period_middle / period, (grid, freqs), offset,
+                                     gain, WINDOW, stretch=True)
 
     outer = [level for level in LEVELS if level != MIDDLE]
     with ThreadPoolExecutor(max_workers=len(outer)) as pool:
         results.update(pool.map(at_supply, outer))
-    refused = [str(result) for result in results.values() if isinstance(result, NotLocked)]
     for level in LEVELS:
         if not isinstance(results[level], NotLocked):
             print(f"drift_{label(level)}_pct_per_us = {results[level].drift * 100:.5f}")
-    if refused:
-        raise NotLocked("; ".join(refused))
+    loop.settled_results(results)
 
     for level in LEVELS:
         print(f"f_{label(level)}_mhz = {results[level].frequency / 1e6:.6f}")

@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
 """Trim search on the transistors: the f0 code at 27 C and 1.2 V, then the error over temperature.
 
-The search predicts the frequency at each code from one locked loop run and the VC node's
-capacitance at each code, coarse with fine at zero and then fine. A second locked run at the
-chosen code corrects the prediction once, and the search is repeated on the corrected one; a
-third run is made only where that moves the code, and of the measured codes the one nearer
-10 MHz is kept. Four more runs at the corner's supply give temp_err_pct, side by side, each as
-its own single-threaded ngspice. The TC code is the one fixed for the corner's process lot.
+The search predicts the frequency at each code from a reference frequency and the VC node's
+capacitance at each code, coarse with fine at zero and then fine. The first reference is the
+RC network's own lock period at the nominal coarse code, so the first locked run already sits
+at the chosen code. That run corrects the prediction once, and the search is repeated on the
+corrected one; a second run is made only where that moves the code, and of the measured codes
+the one nearer 10 MHz is kept. Four more runs at the corner's supply give temp_err_pct, side by
+side, each as its own single-threaded ngspice. The TC code is the one fixed for the corner's
+process lot.
 
 Every loop run starts near lock and lasts as long as its start error needs at the corner's
 loop gain (omega/loop.py), and gives no figure unless its window has settled. The first starts
-from the VCO's tuning point at its lock period, and each later one at 27 C from the last run's
-VCTRL moved along the VCO's tuning curve. A temperature run starts from two VCO points around
-the expected VCTRL at that temperature plus the loop's offset at 27 C, which is taken against
-two such points at 27 C, so the curve's interpolation error does not enter twice.
+from the VCO's tuning point at its predicted frequency, and a later one at 27 C from the last
+run's VCTRL moved along the VCO's tuning curve. A temperature run starts from two VCO points
+around the expected VCTRL at that temperature plus the loop's offset at 27 C, which is taken
+against two such points at 27 C, so the curve's interpolation error does not enter twice.
 """
+
 
 import os
 import sys
@@ -30,7 +33,7 @@ from omega.measure import F_TARGET, NotLocked  # noqa: E402
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TEMPS = (-40.0, -10.0, 60.0, 105.0)
-LOCK_WINDOW = 1.5e-6
+LOCK_WINDOW = 0.8e-6
 COARSE_BITS = loop.COARSE_BITS
 FINE_BITS = loop.FINE_BITS
 conditions = loop.conditions
@@ -93,14 +96,17 @@ def binary_search(predict, bits):
     return code
 
 
-def search(reference, reference_caps, header, folder, label, tc):
+def coarse_capacitances(header, folder, tc):
+    return capacitances(header, folder, "capacitance_coarse", TRIM_TEMP, TRIM_VDD, tc,
+                        [(code, 0) for code in range(2 ** COARSE_BITS)])
+
+
+def search(reference, reference_caps, coarse_caps, header, folder, label, tc):
     """Coarse code with fine at zero, then the fine code nearest F_TARGET.
 
-    reference is a locked frequency at the code whose VC capacitance is reference_caps;
-    frequencies elsewhere are predicted as reference * C_reference / C.
+    reference is a frequency at the code whose VC capacitance is reference_caps; frequencies
+    elsewhere are predicted as reference * C_reference / C.
     """
-    coarse_caps = capacitances(header, folder, f"capacitance_coarse_{label}", TRIM_TEMP, TRIM_VDD,
-                               tc, [(code, 0) for code in range(2 ** COARSE_BITS)])
     coarse = binary_search(lambda code: reference * reference_caps / coarse_caps[code], COARSE_BITS)
     fine_caps = capacitances(header, folder, f"capacitance_fine_{label}", TRIM_TEMP, TRIM_VDD, tc,
                              [(coarse, code) for code in range(2 ** FINE_BITS)])
@@ -138,21 +144,16 @@ def main():
         print(f"drift_{name[len('loop_'):]}_pct_per_us = {result.drift * 100:.5f}")
         return result
 
-    # first locked run: nominal coarse code, fine at zero, from the VCTRL of its lock period
+    # RC network's lock period at the nominal coarse code, fine at zero, as the first reference
     first = (codes["coarse_nominal"], 0, tc)
     period = loop.lock_period(header, folder, "period_first", TRIM_TEMP, TRIM_VDD, *first)
     grid, freqs = loop.vco_curve(header, folder, "vco_first", TRIM_TEMP, TRIM_VDD)
-    start = loop.tuning_point(grid, freqs, 1.0 / period, "vco_first")
-    result = run("loop_first", TRIM_TEMP, TRIM_VDD, first, start, 0.25 / period,
-                 loop.CURVE_START)
-    f_first, vctrl_first = result.frequency, loop.resume_vctrl(result)
 
     def start_for(f_target, f_locked, vctrl_locked):
         """VCTRL for a code expected at f_target, from a run that locked at f_locked.
 
         The VCO curve gives the step in VCTRL between the two frequencies (CK = 4 FOUT);
-        the locked run's own VCTRL, less its kick at EN, carries the loop's offset. A code
-        20% away would otherwise start 20% off and not settle within the run.
+        the locked run's own VCTRL, less its kick at EN, carries the loop's offset.
         """
         step = (loop.tuning_point(grid, freqs, 4 * f_target, "vco_first")
                 - loop.tuning_point(grid, freqs, 4 * f_locked, "vco_first"))
@@ -160,17 +161,19 @@ def main():
 
     c_first = capacitances(header, folder, "capacitance_first", TRIM_TEMP, TRIM_VDD, tc,
                            [first[:2]])[0]
-    coarse, fine, predicted, c_code = search(f_first, c_first, header, folder, "first", tc)
+    coarse_caps = coarse_capacitances(header, folder, tc)
+    coarse, fine, predicted, c_code = search(0.25 / period, c_first, coarse_caps, header, folder,
+                                             "first", tc)
     print(f"predicted_f0_err_pct = {(predicted / F_TARGET - 1) * 100:.5f}")
 
-    # second locked run at that code corrects the prediction once; its start error is the
-    # prediction's, up to 0.7% at fast_hot
+    # first locked run at that code; the RC network's prediction leaves out the OTA's charge
+    # sharing and the edge skew, some tenths of a percent
     result = run("loop_code", TRIM_TEMP, TRIM_VDD, (coarse, fine, tc),
-                 start_for(predicted, f_first, vctrl_first), predicted, loop.CURVE_START,
-                 stretch=True)
+                 loop.tuning_point(grid, freqs, 4 * predicted, "vco_first"), predicted,
+                 loop.CURVE_START, stretch=True)
     f_code, vctrl_code = result.frequency, loop.resume_vctrl(result)
     print(f"first_code_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
-    corrected = search(f_code, c_code, header, folder, "corrected", tc)
+    corrected = search(f_code, c_code, coarse_caps, header, folder, "corrected", tc)
     if corrected[:2] != (coarse, fine):
         result = run("loop_corrected", TRIM_TEMP, TRIM_VDD, (*corrected[:2], tc),
                      start_for(corrected[2], f_code, vctrl_code), corrected[2],
@@ -198,25 +201,16 @@ def main():
         period_temp = loop.lock_period(header, folder, f"period_{label}", temp, vdd_corner,
                                        *trimmed)
         target = 4 * f_code * period_27 / period_temp
-        vctrl, error = loop.local_vctrl(header, folder, label, temp, vdd_corner, target,
-                                        loop.curve_point(grid, freqs, target))
-        try:
-            result = loop.locked_run(header, folder, f"loop_{label}", temp, vdd_corner, trimmed,
-                                     offset + vctrl, gain(target / 4), error, LOCK_WINDOW,
+        return label, loop.aimed_run(header, folder, label, temp, vdd_corner, trimmed, target,
+                                     (grid, freqs), offset, gain(target / 4), LOCK_WINDOW,
                                      stretch=temp == TEMPS[0])
-        except NotLocked as refusal:
-            return label, refusal
-        return label, result
 
     with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
-        results = list(pool.map(at_temperature, TEMPS))
-    refused = [str(result) for _, result in results if isinstance(result, NotLocked)]
-    for label, result in results:
+        results = dict(pool.map(at_temperature, TEMPS))
+    for label, result in results.items():
         if not isinstance(result, NotLocked):
             print(f"drift_{label}_pct_per_us = {result.drift * 100:.5f}")
-    if refused:
-        raise NotLocked("; ".join(refused))
-    for label, result in results:
+    for label, result in loop.settled_results(results).items():
         print(f"f_{label}_mhz = {result.frequency / 1e6:.6f}")
         print(f"temp_err_pct = {(result.frequency / F_TARGET - 1) * 100:.5f}")
     return 0

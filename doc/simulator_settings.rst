@@ -99,3 +99,75 @@ line, 1 TOhm from every node to ground, cleared it; 1e15 did not. It puts
 about 0.6 pA on VCTRL, against the OTA's 0.1 to 0.4 nA of systematic
 output current. The lock and loop-sign decks start with ``uic`` and take no
 operating point, so they keep their settings.
+
+Near-lock runs
+--------------
+
+A locked loop is periodic, so each FOUT cycle should repeat the last. In the
+near-lock runs of omega/loop.py it did not: FOUT wandered by about 0.002%
+from cycle to cycle, and VCTRL by about 10 uV with it (correlation 0.91 at
+tt in the 20 us lock run of the .ci/run of f3a4160). That is numerical. The
+switching edges land a picosecond or so off from frame to frame, and each
+frame's charge on C_INT is off by an attocoulomb or so. Over the 1.5 us
+window the settled gate read the slope of that wander as 0.0012 to 0.0022
+%/us rms, against its 0.002 %/us, so it refused settled runs at random
+(doc/failures/near_lock_refusals.rst).
+
+We reran the trim bench's 27 C code run at tt (the deck of that .ci/run,
+5 us, scratch copies run side by side) with one setting changed at a time
+and read the cycles from 2.5 to 5 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting added to reltol = 1e-4, gear, KLU, 0.2 ns cap
+     - Time points
+     - CPU time
+     - FOUT cycle rms
+     - FOUT, 3 to 5 us
+   * - A
+     - none (the loop runs until now)
+     - 40,098
+     - 301 s
+     - 0.0018%
+     - 10.012890 MHz
+   * - B
+     - chgtol = 1e-16
+     - 95,241
+     - 692 s
+     - 0.00008%
+     - 10.012808 MHz
+   * - C
+     - trtol = 1
+     - 61,246
+     - 464 s
+     - 0.00023%
+     - 10.013442 MHz
+   * - D
+     - step capped at 0.1 ns
+     - 62,012
+     - 384 s
+     - 0.0015%
+     - 10.013674 MHz
+   * - E
+     - trtol = 3
+     - 47,966
+     - 364 s
+     - 0.0014%
+     - 10.013191 MHz
+   * - F
+     - trtol = 1, step capped at 0.5 ns
+     - 53,328
+     - 470 s
+     - 0.0041%
+     - 10.015552 MHz
+
+The near-lock runs take trtol = 1 (run C). Its wander is eight times
+smaller, so a window of 0.8 us reads the slope to about 0.0004 %/us, well
+inside the gate, and the runs cost about 1.5 times as much per microsecond.
+A longer window at the default would have cost as much. The settings move
+the settled FOUT by up to 0.006% (0.027% for F), far below any row's limit,
+so figures compare only between runs of the same settings. The lock and
+loop-sign decks keep the default, because their 5 us windows average the
+wander well enough.

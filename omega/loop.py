@@ -32,13 +32,18 @@ FINE_BITS = 5
 TC_BITS = 4
 PROCESS_TC = {"tt": "tc_tt", "ss": "tc_ss", "ff": "tc_ff"}
 
-# Loop gain per frame at each process lot's nominal-code lock point, taken at about 0.6 of
-# the g table in doc/blocks/integrator.rst, because part of each correction lands a frame
-# late and the formula leaves that out
-LOOP_GAIN = {"tt": 0.17, "ss": 0.2, "ff": 0.12}
+# Loop gain per frame at each process lot's nominal-code lock point, about 0.9 of the decay
+# per frame read from near-lock runs at 27 C (0.29, 0.40 and 0.24 at the nominal codes)
+LOOP_GAIN = {"tt": 0.26, "ss": 0.35, "ff": 0.21}
 FRAME = 100e-9
-START_FRAMES = 1           # the phase generator's first frame after EN starts from reset
-SETTLED_ERROR = 2e-6       # error left when the window opens
+START_FRAMES = 2           # the first frame starts from reset and pushes VCTRL up by a few mV
+SETTLED_ERROR = 1e-5       # error left when the window opens
+
+# With the default trtol the switching edges leave each frame's charge on C_INT a few
+# attocoulombs off, and VCTRL wobbles by about 10 uV, 0.002% of FOUT per cycle, as much as
+# the settled gate allows over a short window. trtol = 1 cuts that eightfold for about 1.5
+# times the run time (doc/simulator_settings.rst).
+LOOP_OPTIONS = ".option klu rshunt=1e12 trtol=1"
 
 # Start error of a near-lock run by where its VCTRL came from, measured at tt on FOUT's 2nd
 # and 3rd cycles. EN's first frames push VCTRL up by about 1.2 mV (0.3% of f at tt) after
@@ -46,6 +51,9 @@ SETTLED_ERROR = 2e-6       # error left when the window opens
 CURVE_START = 0.012        # a five-point VCO curve's tuning point (1.13 to 1.16%)
 LOCAL_START = 0.007        # two VCO points plus an earlier run's offset (-0.09 to +0.59%)
 RESUME_START = 0.004       # an earlier run's final VCTRL less its kick (0.23 to 0.33%)
+# Some runs keep a numerical wander of up to 0.001% rms even with trtol = 1, whose slope over
+# a short window can reach the settled gate, so a continuation reads a longer window
+CONTINUED_WINDOW = 2e-6
 KICK_TIME = 30e-9          # VCTRL has taken EN's kick by then, and the first frame is yet to come
 
 VCO_POINT = 300e-9
@@ -234,6 +242,9 @@ def vco_curve(header, folder, name, temp, vdd, grid=None):
             "xota vdd 0 mid mid out ibias ota",
             "cout out 0 1p",
             "vctrl vctrl 0 0.6",
+            "* at fast_hot and 60 C the second point stopped on the EN buffer's inner node with",
+            "* \"timestep too small\"; 1 TOhm from each node to ground clears it, as in loop_run",
+            ".option rshunt=1e12",
             "xvco vdd 0 vctrl en ibias ck vco",
             "xphase vdd 0 ck en rst_b dchg int int_b fout phase_gen",
             "cfout fout 0 100f",
@@ -351,7 +362,7 @@ rbias ibias 0 100meg
 .ic v(xdut.vctrl)={vctrl_start:.4f}
 * rshunt: KLU found the operating point with EN low singular at some temperatures (-10 C at
 * tt) and the sparse solver did not; 1 TOhm from each node to ground puts 0.6 pA on VCTRL
-.option klu rshunt=1e12
+{LOOP_OPTIONS}
 .control
 set num_threads=1
 save v(fout) v(xdut.vctrl) v(vdd) v(supply)
@@ -408,7 +419,8 @@ def locked_run(header, folder, name, temp, vdd, codes, vctrl_start, gain, error,
 
     The run lasts run_length(gain, error, window), times run_scale() if stretch. If its
     window still drifts beyond the gate, one continuation is run from resume_vctrl(), with
-    the start error left by that drift or RESUME_START, whichever is larger. Raises
+    the start error left by that drift or RESUME_START, whichever is larger, and a window of
+    at least CONTINUED_WINDOW. Raises
     NotLocked unless the last run holds lock and has settled.
     """
     scale = run_scale() if stretch else 1.0
@@ -421,11 +433,38 @@ def locked_run(header, folder, name, temp, vdd, codes, vctrl_start, gain, error,
         print(f"{refusal}, continuing once", file=sys.stderr)
 
     left = max(RESUME_START, abs(result.drift) * FRAME * 1e6 / gain)
+    window = max(window, CONTINUED_WINDOW)
     length = scale * run_length(gain, left, window)
     continued = window_run(header, folder, f"{name}_continued", temp, vdd, codes,
                            resume_vctrl(result), length, window)
     check_settled({f"{name}_continued": continued.drift})
     return continued
+
+
+def aimed_run(header, folder, label, temp, vdd, codes, aim, curve, offset, gain, window,
+              stretch=False):
+    """Locked run at new conditions, from two VCO points around aim (CK) plus the loop's offset.
+
+    offset is a locked run's VCTRL less the two-point VCTRL at its own frequency, and curve
+    a (grid, freqs) tuning curve that centres the points. Returns the Settled result, or the
+    NotLocked refusal so that runs side by side can all finish before one is reported.
+    """
+    grid, freqs = curve
+    vctrl, error = local_vctrl(header, folder, label, temp, vdd, aim,
+                               curve_point(grid, freqs, aim))
+    try:
+        return locked_run(header, folder, f"loop_{label}", temp, vdd, codes, offset + vctrl,
+                          gain, error, window, stretch)
+    except NotLocked as refusal:
+        return refusal
+
+
+def settled_results(results):
+    """results by label, with NotLocked raised for all the refused ones together."""
+    refused = [str(result) for result in results.values() if isinstance(result, NotLocked)]
+    if refused:
+        raise NotLocked("; ".join(refused))
+    return results
 
 
 def start_near_lock(header, folder, label, temp, vdd, codes):

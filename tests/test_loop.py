@@ -72,12 +72,12 @@ def test_curve_point_clamps_to_the_curve():
 # run length from the loop gain and the start error
 
 @pytest.mark.parametrize("gain, error, frames", [
-    (0.25, 0.0085, 30),      # 29.04 frames
-    (0.25, 0.001, 22),       # 21.6
-    (0.2, 0.0085, 38),       # 37.4
-    (0.1, 0.0085, 80),       # 79.3
-    (0.2, 2e-6, 0),
-    (0.2, 1e-6, 0),
+    (0.25, 0.0085, 24),      # 23.45 frames
+    (0.25, 0.001, 17),       # 16.01
+    (0.2, 0.0085, 31),       # 30.23
+    (0.1, 0.0085, 65),       # 64.02
+    (0.2, 1e-5, 0),
+    (0.2, 5e-6, 0),
 ])
 def test_run_length(gain, error, frames):
     length = loop.run_length(gain, error, 1.5e-6)
@@ -88,7 +88,8 @@ def test_run_length_leaves_the_settled_error():
     for gain, error in [(0.07, 0.0085), (0.2, 0.003), (0.35, 0.001)]:
         frames = round((loop.run_length(gain, error, 1e-6) - 1e-6) / loop.FRAME)
         settle = frames - loop.START_FRAMES
-        assert (1 - gain) ** settle * error <= 2e-6 < (1 - gain) ** (settle - 1) * error
+        left = (1 - gain) ** settle * error
+        assert left <= loop.SETTLED_ERROR < left / (1 - gain)
 
 
 @pytest.mark.parametrize("gain, error, window", [(0.0, 0.01, 1e-6), (1.0, 0.01, 1e-6),
@@ -159,14 +160,15 @@ def test_drifting_run_continues_once_from_its_final_vctrl(monkeypatch):
     assert result.drift == 1e-5
     assert [call[0] for call in calls] == ["loop_a", "loop_a_continued"]
     assert calls[1][1] == pytest.approx(0.5125, abs=1e-9)
-    assert calls[1][2] == pytest.approx(loop.run_length(0.2, loop.RESUME_START, 1.5e-6))
+    assert calls[1][2] == pytest.approx(
+        loop.run_length(0.2, loop.RESUME_START, loop.CONTINUED_WINDOW))
 
 
 def test_large_drift_sets_the_continuation_length(monkeypatch):
     # 1 %/us at g = 0.2 leaves 0.5%, more than RESUME_START
     calls = fake_runs(monkeypatch, [-1e-2, 1e-5])
     locked()
-    assert calls[1][2] == pytest.approx(loop.run_length(0.2, 5e-3, 1.5e-6))
+    assert calls[1][2] == pytest.approx(loop.run_length(0.2, 5e-3, loop.CONTINUED_WINDOW))
 
 
 def test_second_drifting_run_is_refused(monkeypatch):
@@ -182,3 +184,18 @@ def test_stretch_scales_the_length_only_when_asked(monkeypatch):
     locked(stretch=False)
     locked(stretch=True)
     assert calls[1][2] == pytest.approx(2 * calls[0][2])
+
+
+# runs side by side report every refusal together
+
+def test_settled_results_pass_settled_runs():
+    results = {"m40c": loop.Settled(10e6, 0.0, 0.5, 0.0, 0.0, 3e-6, None)}
+    assert loop.settled_results(results) is results
+
+
+def test_settled_results_raise_every_refusal():
+    results = {"m40c": NotLocked("loop_m40c: drifts"),
+               "60c": loop.Settled(10e6, 0.0, 0.5, 0.0, 0.0, 3e-6, None),
+               "105c": NotLocked("loop_105c: drifts")}
+    with pytest.raises(NotLocked, match=r"loop_m40c: drifts; loop_105c: drifts"):
+        loop.settled_results(results)

@@ -21,17 +21,25 @@ to 0.0004 %/us at every corner.
 Cause
 -----
 
-Not found yet. Two things stand out in the logs. EN's rise kicks VCTRL by
--10 mV at tt and -22 to -27 mV at fast_hot with C_INT of 0.15 pF, five to
-ten times what it was with 1.1 pF, so every run starts 0.7 to 1.8% off even
-where it resumes from an earlier run's VCTRL less that kick. And the window
-of 1.5 us holds only 15 FOUT cycles, so a slow ripple of a few ppm reads as
-a drift near the gate. The VCO deck's stall is the simulator's, on a
-standard cell's inner node, at one temperature only.
+The wobble is numerical. In a locked loop each FOUT cycle should repeat the
+last, but with ngspice's default truncation tolerance the switching edges
+land a picosecond or so off from frame to frame, and each frame's charge on
+C_INT is off by an attocoulomb or so. VCTRL then wanders by about 10 uV and
+FOUT by about 0.002% from cycle to cycle (correlation 0.91 between the two
+in the 20 us lock run at tt). The slope of that wander over 15 cycles reads
+0.0012 to 0.0022 %/us rms, as large as the gate. EN's kick on VCTRL (-10 mV
+at tt, -22 to -27 mV at fast_hot) and the first frame, which starts from
+reset and pushes VCTRL back up by about 5 mV, only lengthen the runs.
+
+The VCO deck's stall at 60 C and fast_hot came back in a copy of that deck
+with KLU, and went with ``rshunt=1e12`` (with or without KLU), as the loop
+runs' operating point had done.
 
 Fix
 ---
 
-Open (signoff/pending, temp_error). Next steps are a window of 2 to 2.5 us
-for the trim runs, a start that allows for the larger kick, and the VCO
-deck at fast_hot with a capped time step or its EN edge moved.
+The near-lock runs add trtol = 1, which cuts the wander eightfold for about
+1.5 times the run time (doc/simulator_settings.rst), and read their figures
+over 0.8 us windows. Their lengths follow the decay per frame read from
+these runs (omega/loop.py), with the settled error at 1e-5. The VCO deck
+adds ``rshunt=1e12``.
