@@ -25,7 +25,7 @@ def main():
 
     start, _, _ = loop.start_near_lock(header, folder, "corner", temp, vdd, nominal)
     run = loop.locked_run(header, folder, "loop_current", temp, vdd, nominal, start,
-                          loop.loop_gain(process), loop.CURVE_START, WINDOW, stretch=True)
+                          loop.loop_gain(process, temp=temp), loop.CURVE_START, WINDOW, stretch=True)
     table = run.table
     idd = mean_current(table["time"], table["isupply"], table["fout"], table["vdd"])
     print(f"drift_current_pct_per_us = {run.drift * 100:.5f}")

@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from omega import loop  # noqa: E402
 from omega.measure import NotLocked, supply_sensitivity  # noqa: E402
 
-WINDOW = 0.8e-6
+WINDOW = 1.2e-6
 LEVELS = (1.08, 1.2, 1.32)
 MIDDLE = 1.2
 
@@ -32,7 +32,7 @@ def main():
     header = loop.corner_header()
     codes = loop.design_codes()
     nominal = (codes["coarse_nominal"], codes["fine_nominal"], codes["tc_nominal"])
-    gain = loop.loop_gain(process)
+    gain = loop.loop_gain(process, temp=temp)
 
     # middle supply from the whole VCO curve
     start, period_middle, (grid, freqs) = loop.start_near_lock(header, folder, label(MIDDLE),

@@ -33,7 +33,7 @@ from omega.measure import F_TARGET, NotLocked  # noqa: E402
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TEMPS = (-40.0, -10.0, 60.0, 105.0)
-LOCK_WINDOW = 0.8e-6
+LOCK_WINDOW = 1.2e-6
 COARSE_BITS = loop.COARSE_BITS
 FINE_BITS = loop.FINE_BITS
 conditions = loop.conditions
@@ -135,12 +135,12 @@ def main():
     period_nominal = loop.lock_period(header, folder, "period_nominal", TRIM_TEMP, TRIM_VDD,
                                       codes["coarse_nominal"], codes["fine_nominal"], tc)
 
-    def gain(frequency):
-        return loop.loop_gain(process, 4 * frequency * period_nominal)
+    def gain(frequency, temp=TRIM_TEMP):
+        return loop.loop_gain(process, 4 * frequency * period_nominal, temp)
 
     def run(name, temp, vdd, code, start, frequency, error, stretch=False):
-        result = loop.locked_run(header, folder, name, temp, vdd, code, start, gain(frequency),
-                                 error, LOCK_WINDOW, stretch)
+        result = loop.locked_run(header, folder, name, temp, vdd, code, start,
+                                 gain(frequency, temp), error, LOCK_WINDOW, stretch)
         print(f"drift_{name[len('loop_'):]}_pct_per_us = {result.drift * 100:.5f}")
         return result
 
@@ -202,7 +202,7 @@ def main():
                                        *trimmed)
         target = 4 * f_code * period_27 / period_temp
         return label, loop.aimed_run(header, folder, label, temp, vdd_corner, trimmed, target,
-                                     (grid, freqs), offset, gain(target / 4), LOCK_WINDOW,
+                                     (grid, freqs), offset, gain(target / 4, temp), LOCK_WINDOW,
                                      stretch=temp == TEMPS[0])
 
     with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:

@@ -32,9 +32,12 @@ FINE_BITS = 5
 TC_BITS = 4
 PROCESS_TC = {"tt": "tc_tt", "ss": "tc_ss", "ff": "tc_ff"}
 
-# Loop gain per frame at each process lot's nominal-code lock point, about 0.9 of the decay
-# per frame read from near-lock runs at 27 C (0.29, 0.40 and 0.24 at the nominal codes)
-LOOP_GAIN = {"tt": 0.26, "ss": 0.35, "ff": 0.21}
+# Loop gain per frame at each process lot's nominal-code lock point at 27 C, about 0.9 of the
+# decay per frame read from near-lock runs (0.30, 0.33 and 0.24 at tt, ss and ff). It falls by
+# about 0.3% per degree: at 10 MHz tt read 0.36, 0.30 and 0.26 at -40, 27 and 60 C, and ss
+# at 1.08 V read 0.28, 0.20 and 0.19 at -40, 60 and 105 C.
+LOOP_GAIN = {"tt": 0.27, "ss": 0.3, "ff": 0.22}
+GAIN_TEMPCO = -0.003
 FRAME = 100e-9
 START_FRAMES = 2           # the first frame starts from reset and pushes VCTRL up by a few mV
 SETTLED_ERROR = 1e-5       # error left when the window opens
@@ -73,13 +76,14 @@ def _spend(kind, seconds):
         spent[kind] += seconds
 
 
-def loop_gain(process, frequency_ratio=1.0):
-    """g for a lock frequency frequency_ratio times the nominal code's at this lot.
+def loop_gain(process, frequency_ratio=1.0, temp=27.0):
+    """g for a lock frequency frequency_ratio times the nominal code's at this lot, at temp.
 
     g scales as T_VCO squared. Its change with K_VCO along the curve is left out.
     """
     gain = LOOP_GAIN.get(process, min(LOOP_GAIN.values()))
-    return gain / frequency_ratio ** 2
+    factor = min(max(1.0 + GAIN_TEMPCO * (temp - 27.0), 0.5), 1.5)
+    return gain * factor / frequency_ratio ** 2
 
 
 def run_length(gain, error, window):

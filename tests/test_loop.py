@@ -199,3 +199,10 @@ def test_settled_results_raise_every_refusal():
                "105c": NotLocked("loop_105c: drifts")}
     with pytest.raises(NotLocked, match=r"loop_m40c: drifts; loop_105c: drifts"):
         loop.settled_results(results)
+
+
+def test_loop_gain_falls_with_temperature():
+    gain = loop.LOOP_GAIN["tt"]
+    assert loop.loop_gain("tt", temp=27.0) == gain
+    assert loop.loop_gain("tt", temp=105.0) == pytest.approx(gain * (1 - 0.003 * 78), rel=1e-9)
+    assert loop.loop_gain("tt", temp=-40.0) > gain
