@@ -3,19 +3,24 @@
 
 The search predicts the frequency at each code from a reference frequency and the VC node's
 capacitance at each code, coarse with fine at zero and then fine. The first reference is the
-RC network's own lock period at the nominal coarse code, so the first locked run already sits
-at the chosen code. That run corrects the prediction once, and the search is repeated on the
-corrected one; a second run is made only where that moves the code, and of the measured codes
-the one nearer 10 MHz is kept. Four more runs at the corner's supply give temp_err_pct, side by
-side, each as its own single-threaded ngspice. The TC code is the one fixed for the corner's
-process lot.
+RC network's own lock period at the nominal coarse code, and one locked run at the code it
+picks measures the loop's frequency there. That run is the reference for a second search,
+whose code is the trimmed one. Four runs at the corner's supply with that code give
+temp_err_pct, side by side, each as its own single-threaded ngspice. The TC code is the one
+fixed for the corner's process lot.
+
+The RC network's prediction leaves out the OTA's systematic charge and the edge skew, which
+put the first code 0.5 to 0.7% low, and the capacitance ratio then carries the measured
+frequency to the trimmed code. search_f0_err_pct is printed only where the trimmed code is
+the measured one, and the trimmed code's predicted error otherwise. The model's code and its
+own 27 C run will stand in for both.
 
 Every loop run starts near lock and lasts as long as its start error needs at the corner's
-loop gain (omega/loop.py), and gives no figure unless its window has settled. The first starts
-from the VCO's tuning point at its predicted frequency, and a later one at 27 C from the last
-run's VCTRL moved along the VCO's tuning curve. A temperature run starts from two VCO points
-around the expected VCTRL at that temperature plus the loop's offset at 27 C, which is taken
-against two such points at 27 C, so the curve's interpolation error does not enter twice.
+loop gain (omega/loop.py), and gives no figure unless its window has settled. The 27 C run
+starts from the VCO's tuning point at its predicted frequency. A temperature run starts from
+two VCO points around the expected VCTRL at that temperature plus the loop's offset at 27 C,
+which is taken against two such points at 27 C, so the curve's interpolation error does not
+enter twice.
 """
 
 
@@ -149,16 +154,6 @@ def main():
     period = loop.lock_period(header, folder, "period_first", TRIM_TEMP, TRIM_VDD, *first)
     grid, freqs = loop.vco_curve(header, folder, "vco_first", TRIM_TEMP, TRIM_VDD)
 
-    def start_for(f_target, f_locked, vctrl_locked):
-        """VCTRL for a code expected at f_target, from a run that locked at f_locked.
-
-        The VCO curve gives the step in VCTRL between the two frequencies (CK = 4 FOUT);
-        the locked run's own VCTRL, less its kick at EN, carries the loop's offset.
-        """
-        step = (loop.tuning_point(grid, freqs, 4 * f_target, "vco_first")
-                - loop.tuning_point(grid, freqs, 4 * f_locked, "vco_first"))
-        return vctrl_locked + step
-
     c_first = capacitances(header, folder, "capacitance_first", TRIM_TEMP, TRIM_VDD, tc,
                            [first[:2]])[0]
     coarse_caps = coarse_capacitances(header, folder, tc)
@@ -166,41 +161,38 @@ def main():
                                              "first", tc)
     print(f"predicted_f0_err_pct = {(predicted / F_TARGET - 1) * 100:.5f}")
 
-    # first locked run at that code; the RC network's prediction leaves out the OTA's charge
-    # sharing and the edge skew, some tenths of a percent
+    # locked run at that code
     result = run("loop_code", TRIM_TEMP, TRIM_VDD, (coarse, fine, tc),
                  loop.tuning_point(grid, freqs, 4 * predicted, "vco_first"), predicted,
                  loop.CURVE_START, stretch=True)
     f_code, vctrl_code = result.frequency, loop.resume_vctrl(result)
     print(f"first_code_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
-    corrected = search(f_code, c_code, coarse_caps, header, folder, "corrected", tc)
-    if corrected[:2] != (coarse, fine):
-        result = run("loop_corrected", TRIM_TEMP, TRIM_VDD, (*corrected[:2], tc),
-                     start_for(corrected[2], f_code, vctrl_code), corrected[2],
-                     loop.LOCAL_START, stretch=True)
-        f_corr, vctrl_corr = result.frequency, loop.resume_vctrl(result)
-        print(f"corrected_code_f0_err_pct = {(f_corr / F_TARGET - 1) * 100:.5f}")
-        # as a tester would, keep whichever measured code lies nearer 10 MHz
-        if abs(f_corr - F_TARGET) < abs(f_code - F_TARGET):
-            (coarse, fine), f_code, vctrl_code = corrected[:2], f_corr, vctrl_corr
+
+    # corrected code from that run and the capacitance ratio, as the temperature runs' code
+    coarse_run, fine_run = coarse, fine
+    coarse, fine, f_trimmed, _ = search(f_code, c_code, coarse_caps, header, folder, "corrected",
+                                        tc)
     print(f"trim_coarse_code = {coarse}")
     print(f"trim_fine_code = {fine}")
-    print(f"search_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
+    if (coarse, fine) == (coarse_run, fine_run):
+        print(f"search_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
+    else:
+        print(f"corrected_predicted_f0_err_pct = {(f_trimmed / F_TARGET - 1) * 100:.5f}")
 
     # loop offset at 27 C against two VCO points, as the temperature runs will take it
     trimmed = (coarse, fine, tc)
-    vco_27, _ = loop.local_vctrl(header, folder, "trimmed", TRIM_TEMP, TRIM_VDD, 4 * f_code,
+    vco_27, _ = loop.local_vctrl(header, folder, "code", TRIM_TEMP, TRIM_VDD, 4 * f_code,
                                  loop.curve_point(grid, freqs, 4 * f_code))
     offset = vctrl_code - vco_27
     period_27 = loop.lock_period(header, folder, "period_trimmed", TRIM_TEMP, TRIM_VDD, *trimmed)
 
     # temperature at the corner's supply with the code fixed, the four runs side by side;
-    # each aims at f_code moved by the RC network's own drift, from its lock period there
+    # each aims at the trimmed code's frequency moved by the RC network's own drift
     def at_temperature(temp):
         label = label_for(temp)
         period_temp = loop.lock_period(header, folder, f"period_{label}", temp, vdd_corner,
                                        *trimmed)
-        target = 4 * f_code * period_27 / period_temp
+        target = 4 * f_trimmed * period_27 / period_temp
         return label, loop.aimed_run(header, folder, label, temp, vdd_corner, trimmed, target,
                                      (grid, freqs), offset, gain(target / 4, temp), LOCK_WINDOW,
                                      stretch=temp == TEMPS[0])

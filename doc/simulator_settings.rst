@@ -164,10 +164,22 @@ and read the cycles from 2.5 to 5 us:
      - 10.015552 MHz
 
 The near-lock runs take trtol = 1 (run C). Its wander is eight times
-smaller, so a window of 0.8 us reads the slope to about 0.0004 %/us, well
-inside the gate, and the runs cost about 1.5 times as much per microsecond.
-A longer window at the default would have cost as much. The settings move
-the settled FOUT by up to 0.006% (0.027% for F), far below any row's limit,
-so figures compare only between runs of the same settings. The lock and
-loop-sign decks keep the default, because their 5 us windows average the
-wander well enough.
+smaller at this condition, and the runs cost about 1.5 times as much per
+microsecond. The wander is not that small everywhere, though. In the trim
+bench's runs with trtol = 1 (commit 917dd02, scratch runs at tt and
+slow_cold) it ranged from 0.00007% rms (tt, 27 C) to 0.0011% rms (tt,
+-40 C) and 0.0012% rms (slow_cold, 27 C), and the slope over a 0.8 us
+window then read up to 0.0023 %/us on runs that had settled. The windows
+are therefore 1.2 us, where that slope reads about 0.0008 %/us rms, and a
+continuation reads 2 us. A window of 0.8 us with more continuations would
+have cost the same on average, with a longer tail.
+
+Trapezoidal integration with trtol = 1 ran through at tt and fast_hot
+(3.2 us runs at -40 and 105 C) in 15 to 18% less time than gear with the
+same wander, but at slow_cold and -40 C its last cycles wandered by up to
+0.003%, so the loop runs stay with gear.
+
+The settings move the settled FOUT by up to 0.006% (0.027% for F), far
+below any row's limit, so figures compare only between runs of the same
+settings. The lock and loop-sign decks keep the default, because their 5 us
+windows average the wander well enough.

@@ -110,6 +110,18 @@ keeps fast_hot at 0.2. A smaller C_INT rang at tt
 VCTRL step and 19 to 28% of the OTA's charge lands after the next DCHG
 (signoff/pending, loop-gain).
 
+The near-lock runs of the trim bench give a check on the formula. After
+their first frames FOUT's error decays by a steady factor per frame, and
+1 minus that factor is g. At 10 MHz FOUT (schematic, the trim bench on the
+cells and loop code of commit 917dd02, and a scratch copy of its 105 C run
+at fast_hot) it read 0.30 at tt and 27 C, 0.28 at slow_cold and -40 C, and
+0.29 at fast_hot and 105 C. Scaled as T_VCO squared to each corner's
+nominal code that is 0.29, 0.40 and 0.20, against 0.31, 0.44 and 0.20 from
+the formula. g also falls with temperature, by about 0.3% per degree: tt
+read 0.36 at -40 C and 0.26 at 60 C, and slow_cold's supply of 1.08 V gave
+0.20 at 60 C and 0.19 at 105 C. omega/loop.py sizes its run lengths from
+0.9 of these figures.
+
 Results
 -------
 
