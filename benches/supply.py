@@ -43,7 +43,7 @@ def main():
     target = 4 * results[MIDDLE].frequency
     vco_middle, _ = loop.local_vctrl(header, folder, f"{label(MIDDLE)}_local", temp, MIDDLE,
                                      target, loop.curve_point(grid, freqs, target))
-    offset = loop.resume_vctrl(results[MIDDLE]) - vco_middle
+    offset = results[MIDDLE].vctrl - vco_middle
 
     # outer supplies side by side, each aimed at its own lock period
     def at_supply(level):

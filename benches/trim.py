@@ -165,7 +165,7 @@ def main():
     result = run("loop_code", TRIM_TEMP, TRIM_VDD, (coarse, fine, tc),
                  loop.tuning_point(grid, freqs, 4 * predicted, "vco_first"), predicted,
                  loop.CURVE_START, stretch=True)
-    f_code, vctrl_code = result.frequency, loop.resume_vctrl(result)
+    f_code, vctrl_code = result.frequency, result.vctrl
     print(f"first_code_f0_err_pct = {(f_code / F_TARGET - 1) * 100:.5f}")
 
     # corrected code from that run and the capacitance ratio, as the temperature runs' code

@@ -32,11 +32,12 @@ FINE_BITS = 5
 TC_BITS = 4
 PROCESS_TC = {"tt": "tc_tt", "ss": "tc_ss", "ff": "tc_ff"}
 
-# Loop gain per frame at each process lot's nominal-code lock point at 27 C, about 0.9 of the
-# decay per frame read from near-lock runs (0.30, 0.33 and 0.24 at tt, ss and ff). It falls by
-# about 0.3% per degree: at 10 MHz tt read 0.36, 0.30 and 0.26 at -40, 27 and 60 C, and ss
-# at 1.08 V read 0.28, 0.20 and 0.19 at -40, 60 and 105 C.
-LOOP_GAIN = {"tt": 0.27, "ss": 0.3, "ff": 0.22}
+# Loop gain per frame at each process lot's nominal-code lock point at 27 C, 0.85 of the decay
+# per frame read from near-lock runs at 10 MHz and scaled as T_VCO squared (0.30, 0.33 and
+# 0.24 at tt, ss and ff). It falls by about 0.3% per degree: at 10 MHz tt read 0.36, 0.30 and
+# 0.26 at -40, 27 and 60 C, and ss at 1.08 V read 0.27, 0.24, 0.19 and 0.17 at -40, -10, 60
+# and 105 C.
+LOOP_GAIN = {"tt": 0.255, "ss": 0.275, "ff": 0.2}
 GAIN_TEMPCO = -0.003
 FRAME = 100e-9
 START_FRAMES = 2           # the first frame starts from reset and pushes VCTRL up by a few mV
@@ -445,20 +446,33 @@ def locked_run(header, folder, name, temp, vdd, codes, vctrl_start, gain, error,
     return continued
 
 
+def kick(header, folder, name, temp, vdd, codes, vctrl_start):
+    """EN's kick on VCTRL at these conditions, from a run that stops at KICK_TIME.
+
+    The kick grows with the supply (-5, -10 and -18 mV at 1.08, 1.2 and 1.32 V at tt and 27 C,
+    -15 to -32 mV at ff), so a run at another supply can't take it from the last one.
+    """
+    table = loop_run(header, folder, name, temp, vdd, codes, vctrl_start, KICK_TIME + 5e-9)
+    return float(np.interp(KICK_TIME, table["time"], table["vctrl"])) - vctrl_start
+
+
 def aimed_run(header, folder, label, temp, vdd, codes, aim, curve, offset, gain, window,
               stretch=False):
     """Locked run at new conditions, from two VCO points around aim (CK) plus the loop's offset.
 
-    offset is a locked run's VCTRL less the two-point VCTRL at its own frequency, and curve
-    a (grid, freqs) tuning curve that centres the points. Returns the Settled result, or the
-    NotLocked refusal so that runs side by side can all finish before one is reported.
+    offset is a locked run's final VCTRL less the two-point VCTRL at its own frequency, and
+    curve a (grid, freqs) tuning curve that centres the points. The start allows for EN's
+    kick at these conditions. Returns the Settled result, or the NotLocked refusal so that
+    runs side by side can all finish before one is reported.
     """
     grid, freqs = curve
     vctrl, error = local_vctrl(header, folder, label, temp, vdd, aim,
                                curve_point(grid, freqs, aim))
+    target = offset + vctrl
+    start = target - kick(header, folder, f"kick_{label}", temp, vdd, codes, target)
     try:
-        return locked_run(header, folder, f"loop_{label}", temp, vdd, codes, offset + vctrl,
-                          gain, error, window, stretch)
+        return locked_run(header, folder, f"loop_{label}", temp, vdd, codes, start, gain, error,
+                          window, stretch)
     except NotLocked as refusal:
         return refusal
 
