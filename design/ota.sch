@@ -47,18 +47,18 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=F2}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
 T {matched to MP1} 1260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPB l=4u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPB l=4u w=2.2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=PB}
 C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=PB}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VDD}
-T {fold reference, small so that PB settles soon after the supply ramp} 1520 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MNPB l=10u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold reference, small and on 0.96 uA so that PB settles soon after the supply ramp} 1520 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MNPB l=10u w=2.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=PB}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VSS}
-T {0.48 uA into the PB diode} 1780 60 0 0 0.2 0.2 {}
+T {0.96 uA into the PB diode} 1780 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l33 lab=F1}
 C {lab_pin.sym} -20 260 0 0 {name=l34 lab=VCP}
@@ -95,36 +95,42 @@ C {lab_pin.sym} 1280 260 0 0 {name=l54 lab=VNB}
 C {lab_pin.sym} 1320 290 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1320 260 0 0 {name=l56 lab=VSS}
 T {matched to MN1} 1260 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MPX l=21u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MPX l=21u w=4.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1540 260 0 0 {name=l58 lab=PB}
 C {lab_pin.sym} 1580 290 0 0 {name=l59 lab=VNB}
 C {lab_pin.sym} 1580 260 0 0 {name=l60 lab=VDD}
-T {half a fold into the sink diode, so the sinks track the folds} 1520 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=MNX l=38u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two folds into the sink diode, so the sinks track the folds and VNB settles with PB} 1520 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=MNX l=38u w=3.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 230 0 0 {name=l61 lab=VNB}
 C {lab_pin.sym} 1800 260 0 0 {name=l62 lab=VNB}
 C {lab_pin.sym} 1840 290 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1840 260 0 0 {name=l64 lab=VSS}
 T {sink diode, same L as MN1 and MN2} 1780 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MSU l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} -20 520 0 0 {name=l66 lab=KICK}
+C {lab_pin.sym} -20 520 0 0 {name=l66 lab=G}
 C {lab_pin.sym} 20 550 0 0 {name=l67 lab=VNB}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=VSS}
-T {start-up: charges VNB while the sinks are off} -40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MKN l=38u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 490 0 0 {name=l69 lab=KICK}
-C {lab_pin.sym} 240 520 0 0 {name=l70 lab=VNB}
-C {lab_pin.sym} 280 550 0 0 {name=l71 lab=VSS}
+T {start-up follower: pulls VNB up to about H, then carries about 25 nA} -40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MKD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 490 0 0 {name=l69 lab=G}
+C {lab_pin.sym} 240 520 0 0 {name=l70 lab=G}
+C {lab_pin.sym} 280 550 0 0 {name=l71 lab=H}
 C {lab_pin.sym} 280 520 0 0 {name=l72 lab=VSS}
-T {holds KICK low once VNB is within 80 mV of its final value} 220 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MKP l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode matched to MSU} 220 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MKP l=4u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 500 520 0 0 {name=l74 lab=PB}
-C {lab_pin.sym} 540 550 0 0 {name=l75 lab=KICK}
+C {lab_pin.sym} 540 550 0 0 {name=l75 lab=G}
 C {lab_pin.sym} 540 520 0 0 {name=l76 lab=VDD}
-T {about 10 nA pull-up for KICK} 480 580 0 0 0.2 0.2 {}
+T {about 0.14 uA into the start-up stack} 480 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 520 0 0 {name=MKR l=8u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 490 0 0 {name=l125 lab=H}
+C {lab_pin.sym} 1800 520 0 0 {name=l126 lab=H}
+C {lab_pin.sym} 1840 550 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 1840 520 0 0 {name=l128 lab=VSS}
+T {short, so H is up within the supply ramp; 45 to 100 mV below VNB over the corners} 1780 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MNCP l=10u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 490 0 0 {name=l77 lab=VCP}
 C {lab_pin.sym} 760 520 0 0 {name=l78 lab=IBIAS}
@@ -198,5 +204,5 @@ C {capa.sym} 780 1300 0 0 {name=CW12 m=1 value=2f device="wire load" lvs_ignore=
 C {lab_pin.sym} 780 1270 0 0 {name=l121 lab=VNB}
 C {lab_pin.sym} 780 1330 0 0 {name=l122 lab=VSS}
 C {capa.sym} 1040 1300 0 0 {name=CW13 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1040 1270 0 0 {name=l123 lab=KICK}
+C {lab_pin.sym} 1040 1270 0 0 {name=l123 lab=G}
 C {lab_pin.sym} 1040 1330 0 0 {name=l124 lab=VSS}

@@ -47,7 +47,7 @@ Vforce out3 0 {vcm}
 set num_threads=1
 
 * devices whose drain moves with OUT or the bias, and diode-connected ones
-* The start-up pair MSU and MKN is off (MKN holds KICK at ground) and is left out.
+* The start-up follower MSU and its stack MKD, MKR only act at power-up and are left out.
 set sat = ( xms.nsg13_hv_nmos xm1.nsg13_lv_nmos xm2.nsg13_lv_nmos xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos )
 set sat = ( $sat xmc1.nsg13_lv_pmos xmc2.nsg13_lv_pmos xmn3.nsg13_lv_nmos xmn4.nsg13_lv_nmos )
 set sat = ( $sat xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmnpb.nsg13_lv_nmos xmncp.nsg13_lv_nmos )
