@@ -42,21 +42,31 @@ tail starves M2 until the loop recovers, so each slewing frame carries 8.3 to
 8.9 fC, the tail current times T_INT. The tail against Gm therefore keeps its
 usual meaning (i_tail_over_gm_mv of ota_dc, 75 mV at slow_cold).
 
-The sink gate VNB is a diode (MNX, same L as the sinks) fed by MPX, half a
-folding source, so the sinks track the folds and each pair device stays at
-about 45% of the fold current over the corners. VCP is a long PMOS diode (MPCP) fed
-from IBIAS, and VCN a long NMOS diode (MNCN) fed by MPCN. The 1 uA diode MB is
+The sink gate VNB is a diode (MNX, four units at the sinks' L) fed by MPX,
+two folding sources, so the sinks track the folds and each pair device stays
+at about 45% of the fold current over the corners. VCP is a long PMOS diode
+(MPCP) fed from IBIAS, and VCN a long NMOS diode (MNCN) fed by MPCN. The 1 uA diode MB is
 unchanged, because the VCO copies its gate voltage. A cap_cmim of 54 fF on X1
 sets the loop's phase margin. Smaller values rang, and the slew frames
 alternated in charge.
 
-VNB carries about 400 um2 of gate and came up late at power-up, which let X1
-drive the tail above the folds and put the pair back into triode. MSU
-charges VNB while KICK is high, MKP pulls KICK up with about 10 nA, and MKN
-(same L as the sinks) pulls it down once VNB is within about 80 mV of its
-final value. In normal operation KICK sits at ground and MSU is off
-(doc/failures/ota_start_after_en.rst has the first OTA's start-up delay and
-this one).
+VNB carries about 770 um2 of gate. The offset fixes the sinks' area, and a
+diode at the sinks' current density adds area in proportion to its current,
+so we can only make VNB settle faster with more diode current. MNX and MPX
+carry 0.68 uA, four times the first value, and the PB diode (MPB, MNPB)
+runs on 0.96 uA, because VNB follows PB and PB had become the slower node
+with MPX's larger gate on it. After the supply ramp VNB is within 1 mV of its
+final value by 5 us at every corner (doc/failures/ota_vnb_settling.rst).
+
+At power-up VNB still lags the folds, and while the sinks are weak X1 rises
+to the top of its range and the tail pulls the pair into triode. The
+follower MSU charges VNB during the ramp. Its gate G is a diode stack (MKD
+on MKR) fed by MKP from PB, small enough to follow the ramp. MKR is short,
+so H sits 45 to 100 mV below VNB over the corners, and MSU fades out as VNB
+comes near and carries about 25 nA in normal operation. G is a diode node,
+so VNB cannot lift it. The first kick drove MSU from a floating node, which
+VNB did lift, and it ran away at slow_cold
+(doc/failures/ota_kick_runaway.rst, doc/failures/ota_start_after_en.rst).
 
 The input capacitance is the Cgg of M2, 139 to 145 fF (cin_ff of ota_dc),
 against 350 fF in the first OTA, so C0/(C0 + C_in) rises from about 0.75 to
@@ -77,9 +87,9 @@ Schematic
             +----|---------|---+
             |   MN3       MN4         VCP: MNCP -> MPCP diode
      TAIL   MS   |Y1       |Y2        VCN: MPCP copy MPCN -> MNCN diode
-   (gate X1)|   MN1       MN2         kick: MSU, MKN, MKP on VNB
-           VSS   |         |          CC: 54 fF from X1 to VSS
-                VSS       VSS
+   (gate X1)|   MN1       MN2         start-up: MSU from G onto VNB
+           VSS   |         |          G: MKP into MKD on MKR
+                VSS       VSS         CC: 54 fF from X1 to VSS
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +107,8 @@ Schematic
      - hv NMOS 1.6/1
      - servoed tail; thick oxide puts X1 at 0.5 to 0.7 V with 3 fF of gate
    * - MP1, MP2 (MPB, MPX)
-     - 9/21 (2.2/4, 4.5/21)
-     - folding sources, 189 um2 for offset
+     - 9/21 (2.2/4 x 2, 4.5/21 x 4)
+     - folding sources, 189 um2 for offset; PB diode on 0.96 uA
    * - MC1, MC2
      - PMOS 4/1
      - cascodes, weak inversion
@@ -106,8 +116,11 @@ Schematic
      - 4/8
      - cascodes, L = 8 um for gain at fast_hot
    * - MN1, MN2 (MNX)
-     - 3.6/38 (3.3/38)
-     - sinks, 137 um2 for offset
+     - 3.6/38 (3.3/38 x 4)
+     - sinks, 137 um2 for offset; sink diode on 0.68 uA
+   * - MSU, MKD (MKR, MKP)
+     - 1/1 (3.3/8, PMOS 0.55/4)
+     - start-up follower and its diode stack on about 0.14 uA
 
 Results
 -------
@@ -115,8 +128,8 @@ Results
 All figures are from the schematic netlist of design/ota.sch as in this
 working tree, with ``signoff sim signoff/omega_timebase.toml BENCH --corner
 CORNER`` (crossings with crossings/omega_crossings.toml). The supply current
-includes the 1 uA bias. ota_dc takes about 2 s per corner and ota_slew about
-8 s.
+includes the 1 uA bias. ota_dc takes about 2 s per corner, ota_slew about
+10 s and the lock bench about 17 minutes.
 
 .. list-table:: ota_dc
    :header-rows: 1
@@ -127,59 +140,59 @@ includes the 1 uA bias. ota_dc takes about 2 s per corner and ota_slew about
      - fast_hot
      - Target
    * - gm_us
-     - 3.28
-     - 3.54
-     - 2.95
+     - 3.18
+     - 3.42
+     - 2.86
      - within +-30% of tt
    * - gain_db
-     - 69.3
-     - 70.1
-     - 67.5
+     - 68.9
+     - 69.6
+     - 67.2
      - 66 or more
    * - vos_mv (systematic)
      - 0.007
-     - 0.054
-     - -0.067
+     - 0.057
+     - -0.071
      -
    * - idd_ua
-     - 2.75
-     - 2.51
-     - 2.95
+     - 3.92
+     - 3.54
+     - 4.23
      - 5 or less
    * - i_tail_na / i_fold_na / i_sink_na
-     - 291 / 343 / 197
-     - 264 / 304 / 171
-     - 308 / 373 / 219
+     - 279 / 343 / 204
+     - 250 / 303 / 178
+     - 296 / 373 / 225
      - fold above tail
    * - i_tail_over_gm_mv
-     - 88.9
-     - 74.6
-     - 104.6
+     - 87.7
+     - 73.2
+     - 103.4
      - about 80 or less at slow_cold
    * - out_low_v
      - 0.40
      - 0.32
-     - **0.505**
+     - **0.50**
      - V40 - 0.1 (0.44, 0.51, 0.44)
    * - out_high_v
      - 0.785
      - 0.745
-     - 0.82
+     - 0.825
      - V40 + 0.1 (0.64, 0.71, 0.64)
    * - sat_margin_mid_mv
-     - 87
-     - 62
-     - 53
+     - 84
+     - 60
+     - 51
      - 50
    * - diode_margin_mv
-     - 119
-     - 196
-     - 27
+     - 120
+     - 197
+     - 28
      -
    * - cin_ff (Cgg of M2)
-     - 140
      - 139
-     - 145
+     - 138
+     - 143
      -
 
 .. list-table:: ota_slew
@@ -191,37 +204,37 @@ includes the 1 uA bias. ota_dc takes about 2 s per corner and ota_slew about
      - fast_hot
      - Target
    * - follow_ns
-     - 12.3
-     - 9.2
-     - 18.4
+     - 12.8
+     - 9.5
+     - 19.1
      - 25 or less
    * - memory_fc
-     - -0.44
-     - -0.48
-     - -0.13
+     - -0.33
+     - -0.47
+     - -0.03
      - near zero
    * - charge_late_pct (40 MHz)
-     - **22.2**
-     - **18.6**
-     - **28.0**
+     - **23.0**
+     - **19.7**
+     - **28.5**
      - 10 or less
    * - charge_late48_pct (48 MHz)
-     - **31.3**
-     - **28.3**
-     - **35.6**
+     - **31.7**
+     - **29.0**
+     - **35.8**
      - 10 or less at fast_hot
    * - slew_charge_fc / slew_current_na
-     - 8.93 / 357
-     - 8.30 / 332
-     - 8.77 / 351
+     - 8.39 / 335
+     - 8.05 / 322
+     - 8.16 / 326
      -
    * - steady_charge_fc (10 mV reversed)
-     - -0.81
-     - -0.87
-     - -0.75
+     - -0.79
+     - -0.84
+     - -0.72
      -
    * - t_bias_us
-     - 3.1
+     - 3.0
      - 3.0
      - 3.0
      - 3 or less
@@ -231,11 +244,43 @@ of 20.8 / 14.7 / 17.2, charge_late_pct of 47 / 47 / 50 and t_bias_us of 4.8 /
 4.9 / 4.3 (tt / slow_cold / fast_hot).
 
 The mismatch run (``signoff sim signoff/omega_timebase.toml ota_offset
---corner tt --samples 30``, fixed seeds) gives sigma(Vos) of 0.881 mV and a
-sigma of 0.056 mV for the offset's change from -40 to 105 C. Runs with the
-mismatch left on one group at a time (same seeds, scratch copies) put the
-pair at 0.65 mV, MP1/MP2 at 0.35 mV, MN1/MN2 at 0.52 mV and the cascodes at
-0.04 mV, about 0.9 mV in quadrature.
+--corner tt --samples 30``, fixed seeds) gives sigma(Vos) of 0.912 mV and a
+sigma of 0.057 mV for the offset's change from -40 to 105 C, against 0.881
+and 0.056 mV with the first kick and the weaker sink diode. The devices
+changed, so the same seeds draw a different set of samples, and Gm is 3%
+lower. Runs with the mismatch left on one group at a time (same seeds,
+scratch copies, before the start-up change) put the pair at 0.65 mV,
+MP1/MP2 at 0.35 mV, MN1/MN2 at 0.52 mV and the cascodes at 0.04 mV, about
+0.9 mV in quadrature.
+
+The lock bench (``signoff sim signoff/omega_timebase.toml lock --corner
+CORNER``, 20 us from power-up, EN at 3 us, schematic) shows the start-up:
+
+.. list-table:: lock
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Target
+   * - t_lock_us (after EN)
+     - 1.95
+     - 1.36
+     - 2.47
+     - 25 or less
+   * - drift_pct_per_us (last 5 us)
+     - 0.00012
+     - 0.00019
+     - -0.00026
+     - +-0.001
+   * - fout_peak_pct
+     - 0.008
+     - 0.006
+     - 0.006
+     - 0.5 or less
+
+With the first kick the same bench gave t_lock_us of 1.50, 5.49 and 1.94.
 
 .. list-table:: ota_dc at the crossings
    :header-rows: 1
@@ -247,39 +292,39 @@ pair at 0.65 mV, MP1/MP2 at 0.35 mV, MN1/MN2 at 0.52 mV and the cascodes at
      - out_low_v / out_high_v
      - needed (V40 -+ 0.1)
    * - ss_hot_low
-     - 2.63
-     - **65.1**
-     - 109
+     - 2.57
+     - **64.8**
+     - 108
      - **0.485 / 0.595**
      - 0.508 / 0.708
    * - ff_cold_low
-     - 3.93
-     - 70.7
-     - 71
+     - 3.80
+     - 70.2
+     - 70
      - 0.33 / 0.73
      - 0.34 / 0.54
    * - sf_typ
-     - 3.22
-     - 69.2
-     - 88
-     - 0.405 / 0.79
+     - 3.11
+     - 68.7
+     - 87
+     - 0.40 / 0.795
      - 0.438 / 0.638
    * - fs_typ
-     - 3.32
-     - 69.3
-     - 89
+     - 3.24
+     - 69.0
+     - 88
      - 0.40 / 0.78
      - 0.44 / 0.64
    * - ss_bcs_cold_low
-     - 3.76
-     - 70.6
-     - 70
+     - 3.63
+     - 70.1
+     - 69
      - 0.32 / 0.745
      - 0.404 / 0.604
    * - ff_wcs_cold_low
-     - 3.68
-     - 70.2
-     - 76
+     - 3.57
+     - 69.8
+     - 74
      - 0.33 / 0.73
      - 0.437 / 0.637
 

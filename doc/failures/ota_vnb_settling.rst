@@ -25,8 +25,22 @@ systematic output current as VNB settles, so FOUT creeps.
 Fix
 ---
 
-Not made yet. A kick that releases nearer the final value, or a diode
-branch of more current (MPX a whole folding source and MNX twice as wide
-shortens the time constant to about 0.6 of today's), must keep the offset
-and the output range. The lock run stays 20 us long, whose last 5 us begin
-12 us after EN, when VNB is within about 0.1 mV of its final value.
+MPX is now two folding sources (0.68 uA) and MNX four units of 3.3 um by 38
+um. The sinks' own 274 um2 stay, so this alone cut the time constant only to
+about 0.9 us at tt, and PB, with MPX's larger gate on it, became the slow
+node. The PB diode (MPB, MNPB) therefore runs on 0.96 uA. The kick was
+replaced by a follower from a diode stack
+(doc/failures/ota_kick_runaway.rst).
+
+In a power-up run of the OTA alone (the ota_slew timeline, INP = INN = V_R,
+OUT held at the 40 MHz point, schematic) VNB was within 0.6 mV of its final
+value 5 us after the start at tt, 0.5 mV at slow_cold and 1.0 mV at
+fast_hot, against 24, 47 and 27 mV before, and the output current changed
+by at most 0.0004 nA between 8 and 13 us, against 0.11 to 0.19 nA. Copies
+of lock.sp cut to 13 us (schematic, the post script run with a 9 us
+minimum) gave a drift of 0.00030 %/us at tt, 0.00026 %/us at slow_cold and
+-0.00027 %/us at fast_hot over 8 to 13 us, with the band met.
+
+lock_post refuses runs shorter than 15 us after EN (MIN_RUN in
+omega/measure.py), so lock.sp stays at 20 us. The shortest run it accepts is
+18 us.
