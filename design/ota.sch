@@ -167,6 +167,10 @@ C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CC model=cap_cmim w=6e-6 l=6e-6 m=1
 C {lab_pin.sym} 520 750 0 0 {name=l97 lab=X1}
 C {lab_pin.sym} 520 810 0 0 {name=l98 lab=VSS}
 T {54 fF on X1 sets the servo loop phase margin} 480 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=CFF model=cap_cmim w=6.6e-6 l=6.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 750 0 0 {name=l129 lab=INN}
+C {lab_pin.sym} 780 810 0 0 {name=l130 lab=X1}
+T {66 fF feed-forward: INN steps the tail at once instead of through the servo} 740 840 0 0 0.2 0.2 {}
 C {capa.sym} 0 1040 0 0 {name=CW1 m=1 value=2f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 0 1010 0 0 {name=l99 lab=TAIL}
 C {lab_pin.sym} 0 1070 0 0 {name=l100 lab=VSS}
