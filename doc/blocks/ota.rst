@@ -30,25 +30,29 @@ when INP = INN. Three things follow.
   the loop and need no matching. The old NMOS mirror could not be both matched
   and fast at the halved Gm (doc/failures/ota_halved_tail_mirror.rst).
 - With the loop closed the INP side's share of the signal reaches OUT through
-  the tail, so Gm is the full degenerated Gm of one device (3.3 uS at tt).
-  That share arrives through the loop, about 30 ns after the INN side's share.
+  the tail, so Gm is the full degenerated Gm of one device (3.2 uS at tt).
+  Through the loop alone that share arrives about 30 ns after the INN side's
+  share, so CFF (66 fF from INN to X1) steps X1, and with it the tail, as
+  INN moves.
 - No folding branch turns off. The folding sources carry 1.15 to 1.2 times
   the tail at every corner and crossing, and in the slew from the floor
   (INN 0.3 V low) M2 is off while the loop holds M1, so F1 and F2 stay put.
 
-In the slew the output delivers about the whole tail for each INT. During the
-INT M1 briefly carries the whole tail, X1 falls, and after the INT the low
-tail starves M2 until the loop recovers, so each slewing frame carries 8.3 to
-8.9 fC, the tail current times T_INT. The tail against Gm therefore keeps its
-usual meaning (i_tail_over_gm_mv of ota_dc, 75 mV at slow_cold).
+In the slew the output delivers about two thirds of the tail for each INT.
+During the INT M1 carries the whole tail, and INN's 0.3 V step pulls X1 down
+through CFF, which cuts the tail for part of the INT. After the INT the low
+tail starves M2 until the loop recovers. Each slewing frame carries 5.1 to
+5.8 fC (8.1 to 8.4 fC without CFF), so the loop slews its VCTRL about a third
+slower from power-up and locks 0.3 to 0.8 us later than without CFF.
 
-The sink gate VNB is a diode (MNX, four units at the sinks' L) fed by MPX,
-two folding sources, so the sinks track the folds and each pair device stays
-at about 45% of the fold current over the corners. VCP is a long PMOS diode
-(MPCP) fed from IBIAS, and VCN a long NMOS diode (MNCN) fed by MPCN. The 1 uA diode MB is
-unchanged, because the VCO copies its gate voltage. A cap_cmim of 54 fF on X1
-sets the loop's phase margin. Smaller values rang, and the slew frames
-alternated in charge.
+The sink gate VNB is a diode (MNX, four units at the sinks' L) fed by MPX, two
+folding sources, so the sinks track the folds and each pair device stays at
+about 45% of the fold current over the corners. VCP is a long PMOS diode
+(MPCP) fed from IBIAS, and VCN a long NMOS diode (MNCN) fed by MPCN. The 1 uA
+diode MB is unchanged, because the VCO copies its gate voltage. A cap_cmim of
+54 fF on X1 sets the loop's phase margin. Smaller values rang, and the slew
+frames alternated in charge. CFF needs about twice CC for the tail to follow
+INN within the INT (doc/failures/ota_late_charge.rst).
 
 VNB carries about 770 um2 of gate. The offset fixes the sinks' area, and a
 diode at the sinks' current density adds area in proportion to its current,
@@ -68,9 +72,10 @@ so VNB cannot lift it. The first kick drove MSU from a floating node, which
 VNB did lift, and it ran away at slow_cold
 (doc/failures/ota_kick_runaway.rst, doc/failures/ota_start_after_en.rst).
 
-The input capacitance is the Cgg of M2, 139 to 145 fF (cin_ff of ota_dc),
-against 350 fF in the first OTA, so C0/(C0 + C_in) rises from about 0.75 to
-about 0.88 with a 1 pF C0.
+The input capacitance is the Cgg of M2, 138 to 143 fF (cin_ff of ota_dc),
+plus CFF's 66 fF to X1, which moves with INN, against 350 fF in the first
+OTA. With CFF the OTA's offset counts 4.1 to 5.0 times at V_C
+(offset_weight of integrator_park) against 4.1 to 4.8 without.
 
 Schematic
 ---------
@@ -90,6 +95,7 @@ Schematic
    (gate X1)|   MN1       MN2         start-up: MSU from G onto VNB
            VSS   |         |          G: MKP into MKD on MKR
                 VSS       VSS         CC: 54 fF from X1 to VSS
+                                      CFF: 66 fF from INN to X1
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +124,9 @@ Schematic
    * - MN1, MN2 (MNX)
      - 3.6/38 (3.3/38 x 4)
      - sinks, 137 um2 for offset; sink diode on 0.68 uA
+   * - CC, CFF
+     - cap_cmim 6/6, 6.6/6.6
+     - servo compensation, feed-forward from INN
    * - MSU, MKD (MKR, MKP)
      - 1/1 (3.3/8, PMOS 0.55/4)
      - start-up follower and its diode stack on about 0.14 uA
@@ -204,34 +213,34 @@ includes the 1 uA bias. ota_dc takes about 2 s per corner, ota_slew about
      - fast_hot
      - Target
    * - follow_ns
-     - 12.8
-     - 9.5
-     - 19.1
+     - 2.7
+     - 2.5
+     - 4.7
      - 25 or less
    * - memory_fc
-     - -0.33
-     - -0.47
-     - -0.03
-     - near zero
-   * - charge_late_pct (40 MHz)
-     - **23.0**
-     - **19.7**
-     - **28.5**
-     - 10 or less
-   * - charge_late48_pct (48 MHz)
-     - **31.7**
-     - **29.0**
-     - **35.8**
-     - 10 or less at fast_hot
-   * - slew_charge_fc / slew_current_na
-     - 8.39 / 335
-     - 8.05 / 322
-     - 8.16 / 326
-     -
-   * - steady_charge_fc (10 mV reversed)
-     - -0.79
      - -0.84
      - -0.72
+     - -0.70
+     - near zero
+   * - charge_late_pct (40 MHz)
+     - 2.7
+     - 0.8
+     - 6.4
+     - 10 or less
+   * - charge_late48_pct (48 MHz)
+     - 5.3
+     - 2.7
+     - 9.8
+     - 10 or less at fast_hot
+   * - slew_charge_fc / slew_current_na
+     - 5.58 / 223
+     - 5.15 / 206
+     - 5.85 / 234
+     -
+   * - steady_charge_fc (10 mV reversed)
+     - -0.82
+     - -0.89
+     - -0.74
      -
    * - t_bias_us
      - 3.0
@@ -265,22 +274,23 @@ CORNER``, 20 us from power-up, EN at 3 us, schematic) shows the start-up:
      - fast_hot
      - Target
    * - t_lock_us (after EN)
-     - 1.95
-     - 1.36
-     - 2.47
+     - 2.73
+     - 1.68
+     - 3.20
      - 25 or less
    * - drift_pct_per_us (last 5 us)
-     - 0.00012
-     - 0.00019
-     - -0.00026
+     - -0.00006
+     - -0.00030
+     - 0.000003
      - +-0.001
    * - fout_peak_pct
-     - 0.008
+     - 0.005
      - 0.006
      - 0.006
      - 0.5 or less
 
-With the first kick the same bench gave t_lock_us of 1.50, 5.49 and 1.94.
+Without CFF the new start-up gave t_lock_us of 1.95, 1.36 and 2.47, and with
+the first kick 1.50, 5.49 and 1.94.
 
 .. list-table:: ota_dc at the crossings
    :header-rows: 1
@@ -338,11 +348,11 @@ high) from 9 to 10.5 us, and single linear INTs of +-10 mV at 40 and 48 MHz
 follow from rest. follow_ns runs from the first reversed INT to the last
 sample that is not yet sinking in the first INT that ends sinking, as every
 later one does. The feedthrough of INN's edge gives every INT a few
-nanoseconds of the old sign, so a perfect OTA still reads about 5 ns.
+nanoseconds of the old sign, so follow_ns reads 2 to 5 ns even with CFF.
 memory_fc is the charge of the first three reversed frames beyond three steady
 frames. t_bias_us is the start of the first slew frame that carries 90% of the
-last slew frame's charge. At tt the slew frames then alternate in charge by up
-to a factor of two and settle by 3.8 us.
+last slew frame's charge. With the first kick and no CFF the slew frames at
+tt then alternated in charge by up to a factor of two and settled by 3.8 us.
 
 Ports
 -----
@@ -375,15 +385,12 @@ Ports
 Open items
 ----------
 
-- charge_late_pct is 19 to 28% (28 to 36% at 48 MHz) against 10%. The INP
-  side's share of the signal arrives through the servo, whose loop passes
-  the pair's common-mode pole and the F1 node and so settles over about
-  30 ns. A replica variant with no signal in the loop landed all its charge
-  in time but needed several times the area for the offset
-  (doc/failures/ota_halved_tail_mirror.rst).
-- out_low_v at fast_hot is 0.505 V against 0.44 V, because VCN does not track
-  the sinks' vdss (doc/failures/ota_cascode_bias_fast_hot.rst). The gain at
-  ss_hot_low is 65.1 dB.
+- out_low_v at fast_hot is 0.50 V against 0.44 V, because VCN does not track
+  the sinks' vdss (doc/failures/ota_cascode_bias_fast_hot.rst has the sizes
+  tried). The gain at ss_hot_low is 64.8 dB.
+- memory_fc is -0.70 to -0.84 fC with CFF, against -0.03 to -0.47 fC
+  without. The first reversed frames carry a little more charge of the new
+  sign than the steady ones.
 - At ss_hot_low the top of the range is 0.595 V against 0.708 V. With 1.08 V
   and 105 C two stacked PMOS with 50 mV spare each need at least 2 x (4.2
   kT/q + 50 mV) = 0.37 V, so no cascoded output reaches 0.708 V there.
