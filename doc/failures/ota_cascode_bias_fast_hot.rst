@@ -24,6 +24,36 @@ tried in a scratch copy and left MN3 in triode at every corner as sized.
 Fix
 ---
 
-Not found yet. The bias needs a V_CN - V_GS(MN4) that follows the sinks' vdss
-(PTAT-like, 0.17 V at slow_cold to 0.24 V at fast_hot), for example a
-weak-inversion diode pair at two current densities.
+Not found yet. Three attempts on the OTA with the new start-up and CFF
+(ota_dc, schematic copies at tt, slow_cold, fast_hot and ss_hot_low) missed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - out_low_v (tt / slow_cold / fast_hot / ss_hot_low)
+     - What broke
+   * - As drawn
+     - 0.40 / 0.32 / 0.50 / 0.485
+     -
+   * - 1. MNCN 0.6 um wide (MS 1 to 2 um long)
+     - 0.49 / none / 0.46 / 0.44
+     - MN1/MN2 below 50 mV at slow_cold; a longer MS lost ss_hot_low
+   * - 2. MN3/MN4 16 um, MNCN 1.0 um
+     - 0.385 / 0.31 / 0.475 / 0.46
+     - best of widths 8 to 32 um with MNCN 0.6 to 2.2 um; every pair that
+       reached 0.44 at fast_hot lost the sinks at slow_cold
+   * - 3. MN3/MN4 32 um, VCN from a 19.2/8 diode on an ideal 1.1 MOhm
+     - 0.375 / 0.35 / 0.455 / none
+     - ss_hot_low lost the sinks; 1.3 MOhm kept them but gave 0.495 at
+       fast_hot
+
+An operating point with OUT forced to 0.44 V shows why. At fast_hot the
+sinks need Y2 of at least their vdss (0.188 V) plus 50 mV, and MN4 needs Y2
+of at most 0.44 - 0.148 - 0.05 V, so Y2 must lie within 0.238 to 0.242 V
+(0.299 V now). At slow_cold Y2 may lie anywhere from 0.168 to about 0.37 V,
+so the bias does not have to follow the sinks' vdss. A Y2 held near 0.24 V
+at every corner would do, but the 4 mV window at fast_hot leaves no room
+for spread. MN4 at 32 um lowers its vdss to 0.135 V and widens the window
+to 17 mV. The next try is a level shift that does not scale with the
+process corner, on MN3/MN4 of 32 um.
