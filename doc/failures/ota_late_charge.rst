@@ -59,4 +59,7 @@ crossing. It has costs. A 0.3 V slew step of INN also pulls X1 down, so a
 slewing frame carries 5.1 to 5.8 fC instead of 8.1 to 8.4 fC, and the lock
 run from power-up locks 0.3 to 0.8 us later. memory_fc went from -0.03 to
 -0.47 fC to -0.70 to -0.84 fC, and the offset's weight at V_C from 4.1 to 4.8
-to 4.1 to 5.0 (integrator_park).
+to 4.1 to 5.0 (integrator_park). In lock.sp copies cut to 13 us the drift
+over 8 to 13 us at tt read 0.0011 %/us against 0.00030 %/us without CFF
+(doc/failures/ota_vnb_settling.rst). A 50 fF CFF read -0.00075 %/us there
+but leaves about 12% at 48 MHz at fast_hot.

@@ -41,6 +41,15 @@ of lock.sp cut to 13 us (schematic, the post script run with a 9 us
 minimum) gave a drift of 0.00030 %/us at tt, 0.00026 %/us at slow_cold and
 -0.00027 %/us at fast_hot over 8 to 13 us, with the band met.
 
+With CFF added (doc/failures/ota_late_charge.rst) the same 13 us copies gave
+0.0011 %/us at tt, 0.00018 %/us at slow_cold and 0.00074 %/us at fast_hot,
+so tt misses the 0.001 %/us by a tenth. CFF cut to 50 and 40 fF gave
+-0.00075 and 0.00016 %/us at tt (50 fF gave 0.0001 %/us at fast_hot), with
+the lock time unchanged at 2.73 us,
+so the figure wobbles in sign at this level rather than following a slow
+node. The 20 us lock bench with CFF gives -0.00006, -0.00030 and
+0.000003 %/us.
+
 lock_post refuses runs shorter than 15 us after EN (MIN_RUN in
 omega/measure.py), so lock.sp stays at 20 us. The shortest run it accepts is
 18 us.
