@@ -34,7 +34,7 @@ when INP = INN. Three things follow.
   Through the loop alone that share arrives about 30 ns after the INN side's
   share, so CFF (66 fF from INN to X1) steps X1, and with it the tail, as
   INN moves.
-- No folding branch turns off. The folding sources carry 1.15 to 1.2 times
+- No folding branch turns off. The folding sources carry 1.21 to 1.26 times
   the tail at every corner and crossing, and in the slew from the floor
   (INN 0.3 V low) M2 is off while the loop holds M1, so F1 and F2 stay put.
 
