@@ -14,8 +14,8 @@ MSRN/MSRP put V_R there. INP sits on V_R through the same four switches
 input switches are 1 um wide at minimum L, with equal NMOS and PMOS widths
 so that their kicks cancel. At ss, -40 C and 1.08 V both devices of a pair
 see only 0.54 V of gate drive at mid-rail: a 0.15 um pair is 1.7 MOhm
-there, which against the OTA's 0.35 pF of input capacitance left INP and
-INN with a memory of many frames and caused a 25% overshoot at slow_cold
+there, which against the first OTA's 0.35 pF of input capacitance left INP
+and INN with a memory of many frames and caused a 25% overshoot at slow_cold
 (doc/failures/slow_cold_overshoot.rst). At 1 um the pair is 0.17 MOhm. V_C goes to
 the inverting input because f rises with VCTRL: a slow VCO leaves V_C below
 V_R, the OTA sources current and VCTRL rises.
@@ -31,11 +31,11 @@ across VCTRL and made FOUT wander after lock, and a T-switch in its place
 leaked onto C_INT (doc/failures/park_buffer_swing.rst, design review R24).
 With the output on C_INT all frame the whole response lands there. What it
 costs is the offset's weight: outside INT the OTA's inputs are equal, so its
-offset is integrated for the whole frame and counts about 4.1 to 4.8 times
-at V_C (offset_weight below, with the OTA without memory). The trim removes
+offset is integrated for the whole frame and counts about 4.1 to 5.0 times
+at V_C (offset_weight below). The trim removes
 it at 27 C. What survives is the offset's drift over temperature times that
 weight, and the weight's own move with temperature times the offset. The
-own row ota_offset_drift holds the first to 0.08 mV per sigma (0.056 mV at
+own row ota_offset_drift holds the first to 0.08 mV per sigma (0.057 mV at
 tt, 30 samples), and the population bench will take both per sample.
 
 With EN low, EN_B turns on the clamp MK from VCTRL to VSS and opens
@@ -80,26 +80,26 @@ slow corner's nominal code.
      - g at the nominal code
      - g at 40 MHz
    * - tt
-     - 71.6
+     - 67.0
      - 0.193
      - 40
      - 81.5
-     - 0.31
-     - 0.31
+     - 0.29
+     - 0.29
    * - slow_cold
-     - 89.8
+     - 86.1
      - 0.208
      - 33
      - 76
-     - 0.44
-     - 0.30
+     - 0.42
+     - 0.29
    * - fast_hot
-     - 64.0
+     - 60.5
      - 0.178
      - 48
      - 71
-     - 0.20
-     - 0.30
+     - 0.19
+     - 0.28
 
 q_V and C come from integrator_park, K_VCO from vco_tune and vco_step
 (doc/blocks/vco.rst), all schematic. The plan asks for 0.2 to 0.35 at every
@@ -126,9 +126,10 @@ Results
 -------
 
 integrator_park at each corner (``signoff sim signoff/omega_timebase.toml
-integrator_park --corner C``, schematic, commit 6bbd777's cells: the OTA
-without memory, C_INT of 0.15 pF, the 1 um input switches and the
-thick-oxide clamp; tt was run on a copy of the tree with the same cells).
+integrator_park --corner C``, schematic, on the OTA of commit 25d3e29 with
+its start-up follower and the 66 fF feed-forward capacitor, C_INT of
+0.15 pF, the 1 um input switches and the thick-oxide clamp; run on the OTA
+branch's tree, whose other cells are this commit's).
 The charge per frame is taken at V_C = V_R and includes the OTA's
 systematic offset, which the loop balances like any other charge.
 
@@ -141,29 +142,29 @@ systematic offset, which the loop balances like any other charge.
      - fast_hot
      - Budget
    * - charge into C_INT per frame, -40 / 27 / 105 C (fC)
-     - 0.0251 / 0.0266 / 0.0245
-     - 0.0422 / 0.0348 / 0.0292
-     - 0.0398 / 0.0378 / 0.0283
+     - 0.0249 / 0.0265 / 0.0243
+     - 0.0415 / 0.0344 / 0.0287
+     - 0.0395 / 0.0377 / 0.0283
      - 0.015, or a spread of 0.01
    * - spread of the three (fC)
-     - 0.0021
-     - 0.0130
-     - 0.0115
+     - 0.0022
+     - 0.0128
+     - 0.0112
      - 0.01
    * - steady current into VCTRL, worst of the three temperatures (nA)
      - 0.07
      - 0.19
-     - -0.21
+     - -0.22
      - 0.15 at fast_hot
    * - offset weight at -40 / 27 / 105 C (1 = counted once)
-     - 4.68 / 4.73 / 4.78
-     - 4.10 / 4.55 / 4.72
-     - 4.71 / 4.72 / 4.79
+     - 4.93 / 4.92 / 4.92
+     - 4.14 / 4.66 / 4.84
+     - 4.98 / 4.94 / 4.94
      -
    * - charge per volt of V_R - V_C at 25 ns, q_V (fC/V)
-     - 71.6
-     - 89.8
-     - 64.0
+     - 67.0
+     - 86.1
+     - 60.5
      -
    * - capacitance on VCTRL (pF)
      - 0.193
@@ -171,19 +172,21 @@ systematic offset, which the loop balances like any other charge.
      - 0.178
      -
    * - OTA slew current (nA)
-     - 407
-     - 377
-     - 403
+     - 334
+     - 299
+     - 345
      -
 
-The steady charge is 0.025 to 0.042 fC a frame, above 0.015 fC, and what
+The steady charge is 0.024 to 0.042 fC a frame, above 0.015 fC, and what
 survives the 27 C trim, its spread over temperature, is 0.002 fC at tt
-and 0.012 to 0.013 fC at the outer corners, just above 0.01 fC. At
-fast_hot q_V is 64 fC/V, so 0.012 fC is about 0.2 mV of V_C, or 0.03% of
+and 0.011 to 0.013 fC at the outer corners, just above 0.01 fC. At
+fast_hot q_V is 60.5 fC/V, so 0.011 fC is about 0.2 mV of V_C, or 0.03% of
 f. The steady current into VCTRL, nearly all the OTA's systematic output
-current, is -0.21 nA at fast_hot against 0.15 nA. The offset weight moves
-by 0.6 over temperature at slow_cold (4.10 to 4.72), because INN returns
-slowly after INT through the cold input switches. These stand in
+current, is -0.22 nA at fast_hot against 0.15 nA. The offset weight moves
+by 0.7 over temperature at slow_cold (4.14 to 4.84), because INN returns
+slowly after INT through the cold input switches. The feed-forward
+capacitor raised the weight by about 0.2 and lowered q_V by about 5%
+against the OTA before it (doc/blocks/ota.rst). These stand in
 signoff/pending (integrator-park).
 
 Ports

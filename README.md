@@ -120,9 +120,9 @@ ota_offset_drift holds to 0.08 mV per sigma (0.1% of f per sigma).
 
 The block benches are run one corner at a time with `make bench BENCH=NAME CORNER=C`, which calls
 `signoff sim signoff/omega_timebase.toml NAME --corner C`. The figures below come from those runs on
-the schematic netlists: the passives' rows from commit c91759c's cells, the OTA's from commit
-96fee89 (the OTA without memory), the VCO's from commit 98fab00 (the clamp on the servo's node x)
-and the integrator's from commit 6bbd777 (C_INT of 0.15 pF). Misses are in bold. doc/blocks/ has
+the schematic netlists: the passives' rows from commit c91759c's cells, the OTA's and the
+integrator's from commit 25d3e29 (the OTA's start-up follower and feed-forward capacitor, C_INT of
+0.15 pF) and the VCO's from commit 98fab00 (the clamp on the servo's node x). Misses are in bold. doc/blocks/ has
 the full tables, and doc/crossings.rst the same benches at the crossings.
 
 | block | figure (bench) | plan's budget | tt | slow_cold | fast_hot |
@@ -135,17 +135,17 @@ the full tables, and doc/crossings.rst the same benches at the crossings.
 | cap_dac | fine span in coarse steps (dac_codes) | 1.3 | **1.285** | 1.319 | **1.249** |
 | cap_dac | drift of the held V_C from power-up, as f (dac_settle) | 0.0005%/us | 0.00007%/us | 0.00018%/us | 0.0000%/us |
 | tc_divider | alpha_T at TC codes 0, 8, 15 (divider_codes) | -50 to +50 ppm/K | 54.9, 1.3, -46.2 | 50.4, -4.7, -53.4 | 62.3, 10.7, -35.3 |
-| ota | Gm (ota_dc) | ±30% of tt | 3.28 µS | 3.54 µS | 2.95 µS |
-| ota | DC gain (ota_dc) | 66 dB | 69.3 dB | 70.1 dB | 67.5 dB |
-| ota | output range with 50 mV saturation margin (ota_dc) | 40 MHz point ±0.1 V | 0.40 to 0.785 V | 0.32 to 0.745 V | **0.505** to 0.82 V |
-| ota | I_tail/Gm (ota_dc) | about 80 mV at slow_cold | 88.9 mV | 74.6 mV | 104.6 mV |
-| ota | supply current with its bias (ota_dc) | 5 µA | 2.75 µA | 2.51 µA | 2.95 µA |
-| ota | output current takes a reversed input's sign after 6 us of slew (ota_slew) | 25 ns | 12.3 ns | 9.2 ns | 18.4 ns |
-| ota | share of an INT's charge later than 37.5 ns after INT (ota_slew) | 10% | **22.2%** | **18.6%** | **28.0%** |
-| integrator | charge into C_INT per frame at V_C = V_R, worst of -40, 27, 105 °C (integrator_park) | 0.015 fC, or a spread of 0.01 fC | 0.0266 fC | 0.0422 fC | 0.0398 fC |
-| integrator | spread of that charge over -40 to 105 °C (integrator_park) | 0.01 fC | 0.0021 fC | **0.0130 fC** | **0.0115 fC** |
-| integrator | offset weight at -40 / 27 / 105 °C (integrator_park) | printed | 4.68 / 4.73 / 4.78 | 4.10 / 4.55 / 4.72 | 4.71 / 4.72 / 4.79 |
-| integrator | loop gain per frame g at the nominal code (integrator_park, vco_tune) | 0.2 to 0.35 | 0.31 | **0.44** | 0.20 |
+| ota | Gm (ota_dc) | ±30% of tt | 3.18 µS | 3.42 µS | 2.86 µS |
+| ota | DC gain (ota_dc) | 66 dB | 68.9 dB | 69.6 dB | 67.2 dB |
+| ota | output range with 50 mV saturation margin (ota_dc) | 40 MHz point ±0.1 V | 0.40 to 0.785 V | 0.32 to 0.745 V | **0.50** to 0.825 V |
+| ota | I_tail/Gm (ota_dc) | about 80 mV at slow_cold | 87.7 mV | 73.2 mV | 103 mV |
+| ota | supply current with its bias (ota_dc) | 5 µA | 3.92 µA | 3.54 µA | 4.23 µA |
+| ota | output current takes a reversed input's sign after 6 us of slew (ota_slew) | 25 ns | 2.7 ns | 2.5 ns | 4.7 ns |
+| ota | share of an INT's charge later than 37.5 ns after INT (ota_slew) | 10% | 2.7% | 0.8% | 6.4% |
+| integrator | charge into C_INT per frame at V_C = V_R, worst of -40, 27, 105 °C (integrator_park) | 0.015 fC, or a spread of 0.01 fC | 0.0265 fC | 0.0415 fC | 0.0395 fC |
+| integrator | spread of that charge over -40 to 105 °C (integrator_park) | 0.01 fC | 0.0022 fC | **0.0128 fC** | **0.0112 fC** |
+| integrator | offset weight at -40 / 27 / 105 °C (integrator_park) | printed | 4.93 / 4.92 / 4.92 | 4.14 / 4.66 / 4.84 | 4.98 / 4.94 / 4.94 |
+| integrator | loop gain per frame g at the nominal code (integrator_park, vco_tune) | 0.2 to 0.35 | 0.29 | **0.42** | **0.19** |
 | vco | f at VCTRL = 0 (vco_tune) | 15 to 25 MHz | 20.8 MHz | 21.1 MHz | 18.4 MHz |
 | vco | VCTRL at 40 MHz (vco_tune) | 0.35 V to VDD - 0.35 V | 0.538 V | 0.612 V | 0.540 V |
 | vco | K_VCO at 40 MHz (vco_tune) | 120 MHz/V or less | 81.5 MHz/V | 68.8 MHz/V | 74.9 MHz/V |
