@@ -8,7 +8,7 @@ vsupply supply 0 pwl(0 0 2u {vdd})
 .control
 set num_threads=1
 save v(fout) v(xdut.vctrl) v(en) v(vdd) v(supply)
-tran 0.5n 20u 0 0.2n uic
+tran 0.5n 15u 0 0.2n uic
 
 set wr_singlescale
 set wr_vecnames

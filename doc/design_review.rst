@@ -280,9 +280,11 @@ which left the near-lock figures unsettled and CI near its CPU budget.
        0.14, lock took 7 to 9 us and the tail still moved 0.0015 to
        0.009 %/us 15 us after EN.
      - serious
-     - Tail halved against Gm and folding sources just above it, so no
-       branch turns off in the slew, with lean output branches (R30, R39).
-       C_INT then sized for g of 0.2 to 0.35 (R38).
+     - Tail servoed from the INP side with the folds above it, so no branch
+       turns off in the slew and there is no output mirror (R30, R39); a
+       66 fF capacitor from INN to the tail's gate brings the late charge
+       under 10%; the sink bias settles within 5 us of power-up. C_INT then
+       sized for g of 0.2 to 0.35 (R38).
      - ota_slew at every corner (follow time, memory charge, late charge);
        lock_drift, loop_stability and fout_peak at every corner.
    * - R26
@@ -291,8 +293,11 @@ which left the near-lock figures unsettled and CI near its CPU budget.
        up to 0.18% at slow_cold when the trim runs went from 4 to 3 us.
      - serious
      - No figure unless FOUT's drift over the window is 0.002 %/us or less.
-       One run twice as long at each corner shows the figure moving by less
-       than 0.01%.
+       The near-lock runs take trtol = 1, because ngspice's default left a
+       numerical wander of about 0.002% per cycle whose slope over a short
+       window reached the gate (doc/failures/near_lock_refusals.rst), and
+       read 1.2 us windows. One run twice as long at each corner shows the
+       figure moving by less than 0.01%.
      - pytest cases with a settled and an unsettled tail; the twice-length
        runs are not run yet (signoff/pending, near-lock-long-runs).
    * - R27
@@ -318,7 +323,9 @@ which left the near-lock figures unsettled and CI near its CPU budget.
      - Faster loop, each run started from the best VCTRL at hand, run lengths
        from g and the start error. 2.5 CPU-hours before the core is drawn,
        2 as the aim.
-     - .ci/run's CPU time, recorded in the README.
+     - .ci/run's CPU time, recorded in the README. Not met: a microsecond of
+       loop costs 57 to 80 s of one core here, not 40 (signoff/pending,
+       ci-budget).
    * - R30
      - Folding current well above the tail fattens the output branches: at
        1.2 uA folds each branch carries eight times today's current, the
@@ -342,7 +349,10 @@ which left the near-lock figures unsettled and CI near its CPU budget.
        drifts 0.041 %/us after 2 us at g = 0.25.
      - serious
      - g bounded at the nominal code (R38), runs started from an earlier
-       run's VCTRL, each run's length from its g and start error.
+       run's VCTRL, each run's length from its g and start error. The run
+       lengths take 0.85 of the decay per frame measured in near-lock runs,
+       which falls by about 0.3% per degree, and a run at a new supply or
+       temperature allows for EN's kick there, read from a 35 ns run.
      - R26's settled gate.
    * - R33
      - The OTA's noise on VCTRL grows about 1.8 times from 1.14 to 0.40 pF of

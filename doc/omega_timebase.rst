@@ -87,7 +87,7 @@ Loop transients run with KLU and a 0.2 ns step cap
      - Run
      - Figures
    * - lock
-     - every node at 0 V, supply from 0 in 2 us, EN at 3 us, 20 us in all
+     - every node at 0 V, supply from 0 in 2 us, EN at 3 us, 15 us in all
      - t_lock_us (from EN), t_start_us (from the ramp), f_err_pct,
        overshoot_pct, fout_peak_pct, drift_pct_per_us
    * - loop_sign
@@ -96,16 +96,17 @@ Loop transients run with KLU and a 0.2 ns step cap
    * - supply
      - command: a run at 1.2 V from the VCTRL of its lock frequency, then
        runs at 1.08 and 1.32 V side by side from VCTRL moved by that run's
-       offset, 27 C; each run's length follows the loop gain and its start
-       error
-     - sens_pct_per_v, and each run's frequency and drift over its last 2 us
+       offset and by EN's kick at their supply, 27 C; each run's length
+       follows the loop gain and its start error
+     - sens_pct_per_v, and each run's frequency and drift over its last
+       1.2 us
    * - current
      - command: one run from near lock at tt, long enough to settle and hold
        25 FOUT periods
      - idd_ua, mean of the VDD pin current over the last 25 FOUT periods
    * - trim
-     - command: up to seven loop runs from near lock, each as long as its
-       loop gain and start error need
+     - command: five loop runs from near lock, one at 27 C and four at the
+       corner's supply, each as long as its loop gain and start error need
      - search_f0_err_pct, temp_err_pct at -40, -10, 60 and 105 C
 
 The post scripts (benches/lock_post.py, benches/loop_sign_post.py, on
@@ -115,7 +116,7 @@ t_lock is the end of the last cycle outside 0.5% of it. The overshoot is the
 largest deviation after the first cycle that reaches the final value, the
 start-up peak the fastest cycle after EN over the final value, and the
 drift a straight-line fit to the cycles of the last 5 us. They print no
-figure unless the run lasted 15 us or more after EN, FOUT ends within 30%
+figure unless the run lasted 11.5 us or more after EN, FOUT ends within 30%
 of 10 MHz, VCTRL ends 0.1 V or more from both rails and every cycle of the
 last 5 us lies inside the 0.5% band, so a loop stuck at a rail can't pass.
 
@@ -124,35 +125,43 @@ Trim search
 -----------
 
 Until the model exists the trim bench (benches/trim.py) finds the f0 code
-on the transistors, with the TC code of the corner's process lot. One
-locked run at coarse 22 and fine 0 gives the scale, an AC run gives the VC
-node's capacitance at every coarse code (fine 0) and at every fine code,
-and the frequency of each code is predicted as f_run C(run)/C(code). A
-binary search over the coarse code with fine at zero finds the largest
-coarse code still at or above 10 MHz, then one over the fine code finds the
-nearest fine code, because the fine section can only lower f. A second
-locked run at that code corrects the prediction once, the search is run
-again on the corrected prediction, and a third run is made only where that
-moves the code; of the two measured codes the one nearer 10 MHz is kept,
-and its frequency is search_f0_err_pct. Four more locked runs at
--40, -10, 60 and 105 C, at the corner's supply, give temp_err_pct against
-10 MHz. Every run is read over its last 1.5 us and starts near lock: the first
-at the VCO's tuning point for its lock period (the VCO alone, five points of
-300 ns), each later one at the last run's VCTRL less the kick that EN gave it,
-moved along that tuning curve to the new code's predicted frequency, and the
-temperature runs at two VCO points around their expected VCTRL plus the
-loop's offset found at 27 C.
+on the transistors, with the TC code of the corner's process lot. The RC
+network's lock period at coarse 22 and fine 0 (single frames, no loop) gives
+a first scale, an AC run gives the VC node's capacitance at every coarse
+code (fine 0) and at every fine code, and the frequency of each code is
+predicted as f_ref C(ref)/C(code). A binary search over the coarse code
+with fine at zero finds the largest coarse code still at or above 10 MHz,
+then one over the fine code finds the nearest fine code, because the fine
+section can only lower f. One locked run at that code measures the loop's
+frequency there (the RC network's prediction leaves out the OTA's
+systematic charge and the edge skew, and lands 0.5 to 0.7% low), and the
+search is run again from that measurement to give the trimmed code. Its
+error at 27 C is then a prediction: within 0.002% of the measured value at
+tt, but 0.1% off at slow_cold, where a run on the OTA before its feed-forward
+capacitor (commit 917dd02's trim flow) measured +0.086% at
+code 6/16 against a predicted -0.013%. Four locked runs at -40, -10, 60 and
+105 C, at the corner's supply and the trimmed code, give temp_err_pct
+against 10 MHz, so that residual is part of every temp_err_pct. The 27 C
+run starts at the VCO's tuning point for its predicted frequency (the VCO
+alone, five points of 300 ns), and the temperature runs at two VCO points
+around their expected VCTRL plus the loop's offset found at 27 C, less EN's
+kick at their own temperature and supply.
 
 Near-lock runs
 --------------
 
 Each near-lock run (supply, current, trim) lasts enough frames n that
-(1 - g)^n e0 falls below 2e-6, plus its window, where g is the loop gain per
-frame (omega/loop.py, LOOP_GAIN, scaled as T_VCO squared from the nominal
-code) and e0 the start error its start is good for (1.2% from the five-point
-VCO curve, 0.7% from two VCO points, 0.4% from an earlier run's VCTRL). A
-run gives no figure unless FOUT's drift over its window is 0.002 %/us or
-less. One that drifts more is continued once from its final VCTRL, and if
-that drifts too the bench prints no figure. OMEGA_RUN_SCALE=2 doubles the
+(1 - g)^n e0 falls below 1e-5, plus two frames for the start from reset and
+its window, where g is the loop gain per frame (omega/loop.py, LOOP_GAIN at
+0.85 of the decay measured in near-lock runs, scaled as T_VCO squared from
+the nominal code and falling by 0.3% per degree) and e0 the start error its
+start is good for (1.2% from the five-point VCO curve, 0.7% from two VCO
+points, 0.4% from an earlier run's VCTRL). A run gives no figure unless
+FOUT's drift over its window (1.2 us for supply and trim, 25 FOUT periods
+for current) is 0.002 %/us or less. One that drifts more is continued once
+from its final VCTRL over a window of at least 2 us, and if that drifts too
+the bench prints no figure. The runs use trtol = 1, which cuts ngspice's
+numerical wander of FOUT from about 0.002% to 0.0001 to 0.001% per cycle
+(doc/simulator_settings.rst). OMEGA_RUN_SCALE=2 doubles the
 trim bench's code and first temperature runs and the supply runs, to check
 outside CI that a figure moves by less than 0.01%.

@@ -9,7 +9,7 @@ import numpy as np
 F_TARGET = 10e6
 LOCK_BAND = 0.005          # lock band, fraction of the final frequency
 FINAL_WINDOW = 5e-6        # final frequency and band check taken over this tail
-MIN_RUN = 15e-6            # after EN; shorter runs can't tell a slow lock from a stuck loop
+MIN_RUN = 11.5e-6          # after EN: twice the slowest lock (3.2 us) and the 5 us band
 FOUT_RANGE = 0.30          # final FOUT must lie within this fraction of F_TARGET
 RAIL_MARGIN = 0.1          # VCTRL must end this far from both rails (V)
 CURRENT_PERIODS = 25
@@ -164,7 +164,7 @@ def lock_figures(time, fout, vctrl, vdd, t_start):
     if time[-1] - t_start < MIN_RUN:
         raise NotLocked(
             f"the run lasted {(time[-1] - t_start) * 1e6:.2f} us after EN, "
-            f"under {MIN_RUN * 1e6:.0f} us")
+            f"under {MIN_RUN * 1e6:.1f} us")
 
     edges = rising_edges(time, fout, 0.5 * vdd[-1])
     edges = edges[edges > t_start]

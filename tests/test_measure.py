@@ -146,14 +146,14 @@ def test_still_ramping_at_the_end_fails():
 
 
 def test_short_run_fails():
-    with pytest.raises(NotLocked, match="under 15 us"):
-        lock(settling(10e6, 0.2, 1e-6), duration=15.5e-6)
+    with pytest.raises(NotLocked, match="under 11.5 us"):
+        lock(settling(10e6, 0.2, 1e-6), duration=12e-6)
 
 
 def test_run_length_counts_from_the_enable_edge():
-    # 20 us in all but only 14 us after EN
+    # 20 us in all but only 11 us after EN
     with pytest.raises(NotLocked, match="after EN"):
-        lock(settling(10e6, 0.2, 1e-6), duration=20e-6, en_at=6e-6)
+        lock(settling(10e6, 0.2, 1e-6), duration=20e-6, en_at=9e-6)
     assert lock(settling(10e6, 0.2, 1e-6), duration=20e-6, en_at=3e-6)["t_lock_us"] > 0
 
 

@@ -95,10 +95,11 @@ part at the fast end of the +-30% spread runs at about 13 MHz, so logic on FOUT,
 included, is timed for 20 MHz (a 50 ns period).
 
 The lock bench starts from every node at 0 V, ramps the supply from 0 in 2 us and raises EN 1 us
-later, and runs 20 us in all. Its post script gives no figure unless the run lasted 15 us after EN,
-the final FOUT lies within 30% of 10 MHz, VCTRL ends 0.1 V or more from both rails and FOUT stayed
-inside the 0.5% band over the last 5 us. So the bench can show lock up to 12 us after EN. That is
-the bench's reach, not the specification's 25 us, and a design that locks later needs a longer run.
+later, and runs 15 us in all. Its post script gives no figure unless the run lasted 11.5 us after
+EN (twice the slowest corner's lock time, 3.2 us at fast_hot, plus the 5 us band), the final FOUT lies
+within 30% of 10 MHz, VCTRL ends 0.1 V or more from both rails and FOUT stayed inside the 0.5% band
+over the last 5 us. So the bench can show lock up to 7 us after EN. That is the bench's reach, not
+the specification's 25 us, and a design that locks later needs a longer run.
 
 ## The integrator's output
 
