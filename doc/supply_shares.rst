@@ -44,8 +44,30 @@ tt the largest slope is 0.376 %/V from the 2 us means and 0.30 %/V from the
 last 0.5 us of each run. The figures are below the specification's
 1.5 %/V, and below the 1.0 %/V aimed at, at every corner. The .ci/run of commit dd1db86,
 on the same cells with the VCO sweeps for the starts cut to five points,
-gave 0.334, 0.470 and 0.259 %/V at tt, slow_cold and fast_hot. The table
-below splits the supply dependence of the frequency into each block's share,
+gave 0.334, 0.470 and 0.259 %/V at tt, slow_cold and fast_hot.
+
+Those runs had not settled. Each supply run now gives no figure unless its
+1.2 us window drifts 0.002 %/us or less (doc/omega_timebase.rst, Near-lock
+runs), and the .ci/run of commit 3cf36b1 (OTA with the start-up follower
+and feed-forward capacitor) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner's process
+     - f at 1.08 / 1.2 / 1.32 V (MHz)
+     - sens_pct_per_v
+   * - tt
+     - 9.91352 / 9.91066 / 9.90775
+     - 0.245
+   * - slow_cold
+     - 8.28929 / 8.28697 / 8.28452
+     - 0.247
+   * - fast_hot
+     - 12.07009 / 12.06620 / 12.06195
+     - 0.293
+
+The table below splits the supply dependence of the frequency into each block's share,
 each measured in the loop's own conditions. Figures are the slope of f in
 %/V over 1.08 to 1.2 V and over 1.2 to 1.32 V, at 27 C, at each process
 corner, from the schematic netlists.
