@@ -263,7 +263,8 @@ MP1/MP2 at 0.35 mV, MN1/MN2 at 0.52 mV and the cascodes at 0.04 mV, about
 0.9 mV in quadrature.
 
 The lock bench (``signoff sim signoff/omega_timebase.toml lock --corner
-CORNER``, 20 us from power-up, EN at 3 us, schematic) shows the start-up:
+CORNER``, then 20 us from power-up, EN at 3 us, schematic; the bench now
+runs 15 us) shows the start-up:
 
 .. list-table:: lock
    :header-rows: 1

@@ -50,6 +50,7 @@ so the figure wobbles in sign at this level rather than following a slow
 node. The 20 us lock bench with CFF gives -0.00006, -0.00030 and
 0.000003 %/us.
 
-lock_post refuses runs shorter than 15 us after EN (MIN_RUN in
-omega/measure.py), so lock.sp stays at 20 us. The shortest run it accepts is
-18 us.
+The lock run is now 15 us, 12 us after EN, since lock_post asks for twice
+the slowest corner's lock time (3.2 us) plus the 5 us band, 11.5 us after
+EN. Its last 5 us drifted -0.00016, -0.00017 and -0.00053 %/us at tt,
+slow_cold and fast_hot in the .ci/run of commit 3cf36b1.
