@@ -56,6 +56,10 @@ Fix
 ---
 
 Open (signoff/pending, ci-budget). What is left is either cheaper
-microseconds or fewer of them: a start that also allows for the first
-frame's push (a scratch run at tt with both allowed for reached 1.5e-5
-about 0.4 us sooner), or near-lock runs that do not start from reset.
+microseconds or fewer of them. A start that also allows for the first
+frame's push reached 1.5e-5 about 0.4 us sooner in a scratch run at tt,
+some 15% of a run. Trapezoidal integration with trtol = 1 cost 15 to 18%
+less than gear at tt and fast_hot, but wandered more in its last cycles at
+slow_cold and -40 C (doc/simulator_settings.rst), so it needs runs at every
+corner before it is taken. Together they might reach 2.5 CPU-hours; the
+2-core machine's 120 minutes hold about 3.5.
