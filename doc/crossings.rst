@@ -286,8 +286,10 @@ the fine section's span, which is 1.23 coarse steps at ff_cold_low against
 Lock (lock bench)
 -----------------
 
-Run on the cells with the thick-oxide enable clamp and the 1 um input
-switches, C_INT 1.09 pF.
+Run on the cells of commit 3cf36b1 (the OTA with its start-up follower and
+feed-forward capacitor, C_INT 0.15 pF, the VCO's clamp on x), with the
+15 us lock run (``signoff sim crossings/omega_crossings.toml lock --corner
+C``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -300,21 +302,22 @@ switches, C_INT 1.09 pF.
      - drift_pct_per_us
      - t_start_us
    * - ss_bcs_cold_low
-     - 7.70
-     - 20.68
-     - 0.0070
-     - 0.0064
-     - 0.00011
-     - 10.70
+     - 1.70
+     - 20.71
+     - 0.0085
+     - 0.0039
+     - 0.00031
+     - 4.70
    * - ff_wcs_cold_low
-     - 6.82
-     - -17.51
-     - 0.0050
-     - 0.0032
-     - 0.00032
-     - 9.82
+     - 2.58
+     - -17.46
+     - 0.0040
+     - 0.0040
+     - 0.00035
+     - 5.58
 
-Both runs lock from below without overshoot and hold lock_drift. With the
+Both runs lock from below without overshoot and hold lock_drift, as they
+did with the first OTA and C_INT of 1.09 pF (7.70 and 6.82 us then). With the
 0.15 um input switches ss_bcs_cold_low had overshot by 21.4% and drifted
 by 0.0147%/us, the same slow-switch memory as at slow_cold
 (doc/failures/slow_cold_overshoot.rst). Neither crossing is a row of the
