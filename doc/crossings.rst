@@ -169,54 +169,56 @@ within -20% and +23% of its typical 6.05 uS.
 Integrator (integrator_park)
 ----------------------------
 
-Run on the cells with the thick-oxide enable clamp and the 1 um input
-switches. The charge per frame is taken at V_C = V_R.
+Run on the cells of commit 3cf36b1 (the OTA with its start-up follower and
+feed-forward capacitor, C_INT 0.15 pF, the thick-oxide enable clamp and the
+1 um input switches). The charge per frame is taken at V_C = V_R.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Charge per frame, -40 / 27 / 105 C (fC)
-     - Current into VCTRL, worst (nA)
-     - Offset weight
+     - Current into VCTRL (nA)
+     - Offset weight, -40 / 27 / 105 C
      - Capacitance on VCTRL (pF)
    * - ss_hot_low
-     - **0.0531** / **0.0416** / **0.0348**
-     - 0.106
-     - 5.14
-     - 1.26
+     - **0.0418** / **0.0347** / **0.0289**
+     - **0.195**
+     - 4.14 / 4.66 / 4.84
+     - 0.209
    * - ff_cold_low
-     - **0.0376** / **0.0410** / **0.0296**
-     - **-0.266**
-     - 5.34
-     - 1.03
+     - **0.0307** / **0.0315** / **0.0257**
+     - 0.090
+     - 4.95 / 4.94 / 4.94
+     - 0.178
    * - sf_typ
-     - **0.0505** / **0.0555** / **0.0513**
-     - -0.117
-     - 5.31
-     - 1.14
+     - **0.0359** / **0.0372** / **0.0337**
+     - 0.093
+     - 4.93 / 4.92 / 4.92
+     - 0.193
    * - fs_typ
-     - **0.0176** / **0.0208** / **0.0163**
-     - **-0.240**
-     - 5.35
-     - 1.14
+     - **0.0150** / **0.0159** / 0.0135
+     - -0.103
+     - 4.94 / 4.92 / 4.93
+     - 0.193
    * - ss_bcs_cold_low
-     - **0.0560** / **0.0436** / **0.0364**
-     - 0.106
-     - 4.11
-     - 1.03
+     - **0.0430** / **0.0355** / **0.0296**
+     - **0.196**
+     - 4.15 / 4.67 / 4.84
+     - 0.178
    * - ff_wcs_cold_low
-     - **0.0353** / **0.0384** / **0.0272**
-     - **-0.264**
-     - 5.26
-     - 1.25
+     - **0.0293** / **0.0302** / **0.0244**
+     - 0.089
+     - 4.95 / 4.94 / 4.95
+     - 0.208
 
-As at the corners, the 1 um switches put a steady 0.02 to 0.06 fC into
-C_INT each frame against the 0.015 budget; its spread over -40 to 105 C,
-what survives the trim, is 0.020 fC or less. The current into VCTRL, the
-OTA's systematic output current, reaches -0.27 nA with fast NMOS against
-the 0.15 nA that the budget sets at fast_hot. Both stand in
-signoff/pending (integrator-park).
+As at the corners, the OTA and the 1 um switches put a steady 0.014 to
+0.043 fC into C_INT each frame against the 0.015 budget; its spread over
+-40 to 105 C, what survives the trim, is 0.013 fC or less. The current
+into VCTRL, the OTA's systematic output current, reaches 0.20 nA with slow
+NMOS against the 0.15 nA that the budget sets at fast_hot. Both stand in
+signoff/pending (integrator-park). The earlier OTA and C_INT of 1.1 pF
+gave up to 0.056 fC and -0.27 nA here.
 
 Phase generator (phase_timing)
 ------------------------------
