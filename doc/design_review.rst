@@ -298,8 +298,10 @@ which left the near-lock figures unsettled and CI near its CPU budget.
        window reached the gate (doc/failures/near_lock_refusals.rst), and
        read 1.2 us windows. One run twice as long at each corner shows the
        figure moving by less than 0.01%.
-     - pytest cases with a settled and an unsettled tail; the twice-length
-       runs are not run yet (signoff/pending, near-lock-long-runs).
+     - pytest cases with a settled and an unsettled tail; the trim bench's
+       27 C and -40 C runs at twice their length moved every figure by
+       0.0015% or less at every corner (doc/omega_timebase.rst, Near-lock
+       runs).
    * - R27
      - The VCO's servo is a two-pole feedback amplifier whose 13 to 14% step
        overshoot was on record only from scratch decks, so a change to CC1

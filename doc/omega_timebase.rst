@@ -165,3 +165,37 @@ numerical wander of FOUT from about 0.002% to 0.0001 to 0.001% per cycle
 (doc/simulator_settings.rst). OMEGA_RUN_SCALE=2 doubles the
 trim bench's code and first temperature runs and the supply runs, to check
 outside CI that a figure moves by less than 0.01%.
+
+That check was run once on commit 3cf36b1 (``OMEGA_RUN_SCALE=2 signoff sim
+signoff/omega_timebase.toml trim --corner C``, schematic) against the trim
+bench's figures in the .ci/run of the same commit. The 27 C run and the
+-40 C run were twice as long, and every figure moved by 0.0015% or less.
+The trimmed codes came out the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 27 C run, CI / twice (us)
+     - first_code_f0_err_pct, CI / twice
+     - -40 C run, CI / twice (us)
+     - temp_err_pct at -40 C, CI / twice
+   * - tt
+     - 3.9 / 7.8
+     - -0.57863 / -0.57846
+     - 3.2 / 6.4
+     - -0.17930 / -0.18003
+   * - slow_cold
+     - 4.8 / 9.6
+     - -0.53979 / -0.53839
+     - 4.0 / 8.0
+     - -0.09202 / -0.09332
+   * - fast_hot
+     - 3.5 / 7.0, continued over 8.0
+     - -0.69292 / -0.69316
+     - 2.9 / 5.8
+     - -0.27512 / -0.27483
+
+At fast_hot the doubled 27 C run drifted 0.00213 %/us over its window and
+was continued once, which is the numerical wander at work rather than a
+tail, since the shorter run had settled to the same frequency.
