@@ -170,7 +170,8 @@ That check was run once on commit 3cf36b1 (``OMEGA_RUN_SCALE=2 signoff sim
 signoff/omega_timebase.toml trim --corner C``, schematic) against the trim
 bench's figures in the .ci/run of the same commit. The 27 C run and the
 -40 C run were twice as long, and every figure moved by 0.0015% or less.
-The trimmed codes came out the same.
+The trimmed codes came out the same. The supply bench's runs have not been
+run at twice their length.
 
 .. list-table::
    :header-rows: 1
