@@ -43,15 +43,17 @@ FRAME = 100e-9
 START_FRAMES = 2           # the first frame starts from reset and pushes VCTRL up by a few mV
 SETTLED_ERROR = 1e-5       # error left when the window opens
 
-# With the default trtol the switching edges leave each frame's charge on C_INT a few
-# attocoulombs off, and VCTRL wobbles by about 10 uV, 0.002% of FOUT per cycle, as much as
-# the settled gate allows over a short window. trtol = 1 cuts that eightfold for about 1.5
-# times the run time (doc/simulator_settings.rst).
+# With the default trtol the switching edges leave each frame's charge on C_INT an
+# attocoulomb or so off, and VCTRL wanders by about 10 uV, 0.002% of FOUT per cycle, as much
+# as the settled gate allows over a short window. trtol = 1 cuts that two to twenty times for
+# about 1.5 times the run time (doc/simulator_settings.rst).
 LOOP_OPTIONS = ".option klu rshunt=1e12 trtol=1"
 
-# Start error of a near-lock run by where its VCTRL came from, measured at tt on FOUT's 2nd
-# and 3rd cycles. EN's first frames push VCTRL up by about 1.2 mV (0.3% of f at tt) after
-# the kick, so no start lands closer than that.
+# Start error of a near-lock run by where its VCTRL came from, first measured at tt on FOUT's
+# 2nd and 3rd cycles. With today's loop those cycles read 0.4 to 0.7% from the five-point
+# curve and 0 to 1.8% from two points and an offset, most of it the first frame's push on
+# VCTRL (2 to 9 mV), which is gone within a few frames, so the figures below still size the
+# runs.
 CURVE_START = 0.012        # a five-point VCO curve's tuning point (1.13 to 1.16%)
 LOCAL_START = 0.007        # two VCO points plus an earlier run's offset (-0.09 to +0.59%)
 RESUME_START = 0.004       # an earlier run's final VCTRL less its kick (0.23 to 0.33%)
@@ -425,8 +427,8 @@ def locked_run(header, folder, name, temp, vdd, codes, vctrl_start, gain, error,
     The run lasts run_length(gain, error, window), times run_scale() if stretch. If its
     window still drifts beyond the gate, one continuation is run from resume_vctrl(), with
     the start error left by that drift or RESUME_START, whichever is larger, and a window of
-    at least CONTINUED_WINDOW. Raises
-    NotLocked unless the last run holds lock and has settled.
+    at least CONTINUED_WINDOW. Raises NotLocked unless the last run holds lock and has
+    settled.
     """
     scale = run_scale() if stretch else 1.0
     length = scale * run_length(gain, error, window)
@@ -452,7 +454,9 @@ def kick(header, folder, name, temp, vdd, codes, vctrl_start):
     The kick grows with the supply (-5, -10 and -18 mV at 1.08, 1.2 and 1.32 V at tt and 27 C,
     -15 to -32 mV at ff), so a run at another supply can't take it from the last one.
     """
-    table = loop_run(header, folder, name, temp, vdd, codes, vctrl_start, KICK_TIME + 5e-9)
+    length = KICK_TIME + 5e-9
+    table = loop_run(header, folder, name, temp, vdd, codes, vctrl_start, length)
+    _spend("loop", length)
     return float(np.interp(KICK_TIME, table["time"], table["vctrl"])) - vctrl_start
 
 
