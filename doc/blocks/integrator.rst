@@ -102,13 +102,13 @@ slow corner's nominal code.
      - 0.28
 
 q_V and C come from integrator_park, K_VCO from vco_tune and vco_step
-(doc/blocks/vco.rst), all schematic. The plan asks for 0.2 to 0.35 at every
-corner's nominal code. The T_VCO squared factor alone spreads g by 2.1 times
-from fast_hot to slow_cold, so slow_cold lies above 0.35 at the C_INT that
-keeps fast_hot at 0.2. A smaller C_INT rang at tt
-(doc/failures/cint_ring_at_tt.rst), because the VCO's ring overshoots on a
-VCTRL step and 19 to 28% of the OTA's charge lands after the next DCHG
-(signoff/pending, loop-gain).
+(doc/blocks/vco.rst), all schematic. The architecture (Loop) asks for 0.2
+to 0.35 at every corner's nominal code. The T_VCO squared factor alone
+spreads g by 2.2 times from fast_hot to slow_cold, so slow_cold (0.42) lies
+above 0.35 while fast_hot (0.19) lies just below 0.2. A smaller C_INT rang
+at tt (doc/failures/cint_ring_at_tt.rst), because the VCO's ring overshoots
+on a VCTRL step and, with the OTA of that time, 19 to 28% of the OTA's
+charge landed after the next DCHG (signoff/pending, loop-gain).
 
 The near-lock runs of the trim bench give a check on the formula. After
 their first frames FOUT's error decays by a steady factor per frame, and
