@@ -175,9 +175,39 @@ continuation reads 2 us. A window of 0.8 us with more continuations would
 have cost the same on average, with a longer tail.
 
 Trapezoidal integration with trtol = 1 ran through at tt and fast_hot
-(3.2 us runs at -40 and 105 C) in 15 to 18% less time than gear with the
-same wander, but at slow_cold and -40 C its last cycles wandered by up to
-0.003%, so the loop runs stay with gear.
+(3.2 us runs at -40 and 105 C, on the OTA before its feed-forward
+capacitor) in 15 to 18% less time than gear with the same wander, but at
+slow_cold and -40 C its last cycles wandered by up to 0.003%. Rerun on the
+decks of the .ci/run of commit 3cf36b1 (scratch copies, same lengths, side
+by side), it held the wander at every one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time, gear / trap
+     - FOUT wander rms, gear / trap
+     - Settled FOUT, gear / trap (MHz)
+   * - tt, 27 C, first code, 3.9 us
+     - 288 / 234 s
+     - 0.00054 / 0.00057%
+     - 9.942146 / 9.941410
+   * - slow_cold, -40 C, 4.0 us
+     - 306 / 241 s
+     - 0.00051 / 0.00046%
+     - 9.990794 / 9.990780
+   * - slow_cold, 105 C, 5.6 us
+     - 405 / 318 s
+     - 0.00053 / 0.00034%
+     - 9.984185 / 9.984272
+   * - fast_hot, -40 C, 2.9 us
+     - 232 / 190 s
+     - 0.00113 / 0.00115%
+     - 9.972489 / 9.973135
+
+So the near-lock runs take trapezoidal integration with trtol = 1, a fifth
+cheaper than gear. The two methods settle up to 0.0074% apart, as the
+truncation settings do below, far inside every row's limit.
 
 The settings move the settled FOUT by up to 0.006% (0.027% for F), far
 below any row's limit, so figures compare only between runs of the same

@@ -46,8 +46,9 @@ SETTLED_ERROR = 1e-5       # error left when the window opens
 # With the default trtol the switching edges leave each frame's charge on C_INT an
 # attocoulomb or so off, and VCTRL wanders by about 10 uV, 0.002% of FOUT per cycle, as much
 # as the settled gate allows over a short window. trtol = 1 cuts that two to twenty times for
-# about 1.5 times the run time (doc/simulator_settings.rst).
-LOOP_OPTIONS = ".option klu rshunt=1e12 trtol=1"
+# about 1.5 times the run time, and trapezoidal integration takes back a fifth of that time
+# with the same wander (doc/simulator_settings.rst).
+LOOP_OPTIONS = ".option klu rshunt=1e12 trtol=1 method=trap"
 
 # Start error of a near-lock run by where its VCTRL came from, first measured at tt on FOUT's
 # 2nd and 3rd cycles. With today's loop those cycles read 0.4 to 0.7% from the five-point
