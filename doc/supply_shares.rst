@@ -49,7 +49,9 @@ gave 0.334, 0.470 and 0.259 %/V at tt, slow_cold and fast_hot.
 Those runs had not settled. Each supply run now gives no figure unless its
 1.2 us window drifts 0.002 %/us or less (doc/omega_timebase.rst, Near-lock
 runs), and the .ci/run of commit 3cf36b1 (OTA with the start-up follower
-and feed-forward capacitor) read:
+and feed-forward capacitor, gear integration) read as below. The .ci/run of
+commit 91747ff, whose near-lock runs use trapezoidal integration, gave
+0.245, 0.259 and 0.274 %/V.
 
 .. list-table::
    :header-rows: 1

@@ -5,10 +5,11 @@ What failed
 -----------
 
 The .ci/run of commit 3cf36b1 on a clean clone with an empty HOME took
-1836 s of wall time and 12312 s of CPU (3.4 CPU-hours) on this
-8-core machine, against 30 minutes and 2.5 CPU-hours before the core is
-drawn (3 at most). The runs before it took 4.1 to 4.9 CPU-hours (commits
-6bbd777 and f3a4160).
+1836 s of wall time and 12312 s of CPU (3.4 CPU-hours) on this 8-core
+machine, and that of commit 91747ff 1810 s and 11487 s (3.2 CPU-hours),
+against 30 minutes and 2.5 CPU-hours before the core is drawn (3 at most).
+The runs before them took 4.1 to 4.9 CPU-hours (commits 6bbd777 and
+f3a4160).
 
 Cause
 -----
@@ -52,14 +53,17 @@ Attempts
    EN's kick is also read at each new supply and temperature (commit
    d4102d8), so those runs start nearer lock.
 
+4. Trapezoidal integration with trtol = 1 in the near-lock runs, a fifth
+   cheaper per microsecond than gear with the same wander at tt, slow_cold
+   and fast_hot (doc/simulator_settings.rst). It took the .ci/run from
+   12312 to 11487 s (commit 91747ff); the three lock runs, which start last,
+   still set its wall time of 1810 s.
+
 Fix
 ---
 
 Open (signoff/pending, ci-budget). What is left is either cheaper
 microseconds or fewer of them. A start that also allows for the first
 frame's push reached 1.5e-5 about 0.4 us sooner in a scratch run at tt,
-some 15% of a run. Trapezoidal integration with trtol = 1 cost 15 to 18%
-less than gear at tt and fast_hot, but wandered more in its last cycles at
-slow_cold and -40 C (doc/simulator_settings.rst), so it needs runs at every
-corner before it is taken. Together they might reach 2.5 CPU-hours; the
-2-core machine's 120 minutes hold about 3.5.
+some 15% of a run. The lock runs could start first, so that the wall time
+is not theirs. The 2-core machine's 120 minutes hold about 3.5 CPU-hours.
