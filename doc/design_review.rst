@@ -293,10 +293,10 @@ which left the near-lock figures unsettled and CI near its CPU budget.
        up to 0.18% at slow_cold when the trim runs went from 4 to 3 us.
      - serious
      - No figure unless FOUT's drift over the window is 0.002 %/us or less.
-       The near-lock runs take trtol = 1, because ngspice's default left a
-       numerical wander of about 0.002% per cycle whose slope over a short
-       window reached the gate (doc/failures/near_lock_refusals.rst), and
-       read 1.2 us windows. One run twice as long at each corner shows the
+       The near-lock runs take trapezoidal integration with trtol = 1,
+       because ngspice's default left a numerical wander of about 0.002% per
+       cycle whose slope over a short window reached the gate
+       (doc/failures/near_lock_refusals.rst), and read 1.2 us windows. One run twice as long at each corner shows the
        figure moving by less than 0.01%.
      - pytest cases with a settled and an unsettled tail; the trim bench's
        27 C and -40 C runs at twice their length moved every figure by
@@ -325,9 +325,9 @@ which left the near-lock figures unsettled and CI near its CPU budget.
      - Faster loop, each run started from the best VCTRL at hand, run lengths
        from g and the start error. 2.5 CPU-hours before the core is drawn,
        2 as the aim.
-     - .ci/run's CPU time, recorded in the README. Not met: a microsecond of
-       loop costs 57 to 80 s of one core here, not 40 (signoff/pending,
-       ci-budget).
+     - .ci/run's CPU time, recorded in the README. Not met: 3.2 CPU-hours
+       in the .ci/run of commit 91747ff, as a microsecond of loop costs about
+       60 s of one core here, not 40 (signoff/pending, ci-budget).
    * - R30
      - Folding current well above the tail fattens the output branches: at
        1.2 uA folds each branch carries eight times today's current, the

@@ -160,9 +160,9 @@ points, 0.4% from an earlier run's VCTRL). A run gives no figure unless
 FOUT's drift over its window (1.2 us for supply and trim, 25 FOUT periods
 for current) is 0.002 %/us or less. One that drifts more is continued once
 from its final VCTRL over a window of at least 2 us, and if that drifts too
-the bench prints no figure. The runs use trtol = 1, which cuts ngspice's
-numerical wander of FOUT from about 0.002% to 0.0001 to 0.001% per cycle
-(doc/simulator_settings.rst). OMEGA_RUN_SCALE=2 doubles the
+the bench prints no figure. The runs use trapezoidal integration with
+trtol = 1, which cuts ngspice's numerical wander of FOUT from about 0.002%
+to 0.0001 to 0.001% per cycle (doc/simulator_settings.rst). OMEGA_RUN_SCALE=2 doubles the
 trim bench's code and first temperature runs and the supply runs, to check
 outside CI that a figure moves by less than 0.01%.
 

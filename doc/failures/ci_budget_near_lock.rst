@@ -17,9 +17,11 @@ Cause
 The architecture's System budgets count 40 s of one core per microsecond
 of loop, at 12,000 to 14,000 time points per microsecond. Here a
 microsecond costs about 60 s at ngspice's default truncation tolerance
-(about 8,000 time points) and 80 to 90 s with trtol = 1 (about 12,000),
-so each time point costs about 7 ms against the 3 ms that figure implies (runs A and C in
-doc/simulator_settings.rst, and the trim bench's logs). We have not traced
+(about 8,000 time points), 80 to 90 s with gear and trtol = 1 (about
+12,000) and about 60 s with trapezoidal integration and trtol = 1, so each
+time point costs 5 to 7 ms against the 3 ms that figure implies (runs A and
+C and the trapezoidal table in doc/simulator_settings.rst, and the trim
+bench's logs). We have not traced
 how much of that comes from the devices added since (the OTA's start-up
 and bias branches, the VCO's clamp and replica) and how much from the
 machine.

@@ -38,8 +38,9 @@ runs' operating point had done.
 Fix
 ---
 
-The near-lock runs add trtol = 1, which cuts the wander eightfold for about
-1.5 times the run time (doc/simulator_settings.rst), and read their figures
-over 0.8 us windows. Their lengths follow the decay per frame read from
+The near-lock runs add trtol = 1, which cuts the wander two to twenty
+times for about 1.5 times the run time, and trapezoidal integration, which
+takes a fifth of that time back (doc/simulator_settings.rst). They read
+their figures over 1.2 us windows, and a continuation over 2 us. Their lengths follow the decay per frame read from
 these runs (omega/loop.py), with the settled error at 1e-5. The VCO deck
 adds ``rshunt=1e12``.

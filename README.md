@@ -180,8 +180,8 @@ just before it ends. The run of commit 91747ff on a clean clone with an empty HO
 OPEN, every open item listed in signoff/pending. That is just over the 30 minutes, and over the
 2.5 CPU-hours aimed at before the core is drawn and the 3 CPU-hours allowed (signoff/pending,
 ci-budget; doc/failures/ci_budget_near_lock.rst). A microsecond of loop costs about 60 s of one
-core here at the default settings and about 70 s with the trapezoidal integration and trtol = 1 of
-the near-lock runs, and each near-lock run needs 2.2 to 3.3 us to settle to the gate from its start
+core here, at the default settings as with the trapezoidal integration and trtol = 1 of the
+near-lock runs, and each near-lock run needs 2.2 to 3.3 us to settle to the gate from its start
 at EN plus its 1.2 us window. The trim bench runs five of them per corner (19 to 24 us of loop, 18
 to 22 minutes of wall time), the supply bench three per corner (11 to 13 us) and the current bench
 one (5.2 us); the three 15 us lock runs, 16 to 17 minutes each, start last and set the wall time.
