@@ -67,5 +67,7 @@ Fix
 Open (signoff/pending, ci-budget). What is left is either cheaper
 microseconds or fewer of them. A start that also allows for the first
 frame's push reached 1.5e-5 about 0.4 us sooner in a scratch run at tt,
-some 15% of a run. The lock runs could start first, so that the wall time
-is not theirs. The 2-core machine's 120 minutes hold about 3.5 CPU-hours.
+some 15% of a run. The wall time is set by the order in which signoff
+starts the runs: two of the three lock runs started 7 and 11 minutes in,
+behind the supply and current benches, and each took 16 to 17 minutes. The
+2-core machine's 120 minutes hold about 3.5 CPU-hours.
