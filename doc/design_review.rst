@@ -325,9 +325,10 @@ which left the near-lock figures unsettled and CI near its CPU budget.
      - Faster loop, each run started from the best VCTRL at hand, run lengths
        from g and the start error. 2.5 CPU-hours before the core is drawn,
        2 as the aim.
-     - .ci/run's CPU time, recorded in the README. Not met: 3.2 CPU-hours
-       in the .ci/run of commit 91747ff, as a microsecond of loop costs about
-       60 s of one core here, not 40 (signoff/pending, ci-budget).
+     - .ci/run's CPU time, recorded in the README. Not met: 2.9 and
+       3.2 CPU-hours in two .ci/runs of the same tree (commits 1ed13ef and
+       91747ff), as a microsecond of loop costs about 60 s of one core here,
+       not 40 (signoff/pending, ci-budget).
    * - R30
      - Folding current well above the tail fattens the output branches: at
        1.2 uA folds each branch carries eight times today's current, the

@@ -6,8 +6,10 @@ What failed
 
 The .ci/run of commit 3cf36b1 on a clean clone with an empty HOME took
 1836 s of wall time and 12312 s of CPU (3.4 CPU-hours) on this 8-core
-machine, and that of commit 91747ff 1810 s and 11487 s (3.2 CPU-hours),
-against 30 minutes and 2.5 CPU-hours before the core is drawn (3 at most).
+machine, that of commit 91747ff 1810 s and 11487 s (3.2 CPU-hours), and
+that of commit 1ed13ef, the same tree but for documents, 1618 s and
+10581 s (2.9 CPU-hours), against 30 minutes and 2.5 CPU-hours before the
+core is drawn (3 at most). Two runs of one tree thus differ by about 8%.
 The runs before them took 4.1 to 4.9 CPU-hours (commits 6bbd777 and
 f3a4160).
 
@@ -58,8 +60,8 @@ Attempts
 4. Trapezoidal integration with trtol = 1 in the near-lock runs, a fifth
    cheaper per microsecond than gear with the same wander at tt, slow_cold
    and fast_hot (doc/simulator_settings.rst). It took the .ci/run from
-   12312 to 11487 s (commit 91747ff); the three lock runs, which start last,
-   still set its wall time of 1810 s.
+   12312 to 11487 s (commit 91747ff), and to 10581 s in a second run of the
+   same tree (commit 1ed13ef), under 3 CPU-hours but not yet 2.5.
 
 Fix
 ---

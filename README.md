@@ -175,19 +175,21 @@ listed in signoff/pending).
 `make check` builds the netlists from the schematics, runs the pytest tests, runs `signoff run`
 whole on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what the
 build uses, runs `make check`, and prints its wall time and the user plus system time of all it ran
-just before it ends. The run of commit 91747ff on a clean clone with an empty HOME took 1810 s
-(30.2 minutes) on this 8-core machine and 11487 s of CPU time (3.2 CPU-hours) and ended SIGNOFF
-OPEN, every open item listed in signoff/pending. That is just over the 30 minutes, and over the
-2.5 CPU-hours aimed at before the core is drawn and the 3 CPU-hours allowed (signoff/pending,
-ci-budget; doc/failures/ci_budget_near_lock.rst). A microsecond of loop costs about 60 s of one
-core here, at the default settings as with the trapezoidal integration and trtol = 1 of the
-near-lock runs, and each near-lock run needs 2.2 to 3.3 us to settle to the gate from its start
-at EN plus its 1.2 us window. The trim bench runs five of them per corner (19 to 24 us of loop, 18
-to 22 minutes of wall time), the supply bench three per corner (11 to 13 us) and the current bench
-one (5.2 us); the three 15 us lock runs, 16 to 17 minutes each, start last and set the wall time.
-Earlier runs: commit 3cf36b1 (gear integration), 1836 s and 12312 s; commit f3a4160, 2260 s and
-14902 s (4.1 CPU-hours); commit 6bbd777, 2699 s and 17734 s (with a diagnostic run on the same
-machine). On a 2-core machine 11487 s would come to about 96 minutes of CI's 120.
+just before it ends. The run of commit 1ed13ef (the same cells and benches as commit 91747ff, whose
+figures are in the table above and came out the same) on a clean clone with an empty HOME took
+1618 s (27 minutes) on this 8-core machine and 10581 s of CPU time (2.9 CPU-hours) and ended SIGNOFF
+OPEN, every open item listed in signoff/pending. That is within the 30 minutes and the 3 CPU-hours
+allowed but over the 2.5 CPU-hours aimed at before the core is drawn (signoff/pending, ci-budget;
+doc/failures/ci_budget_near_lock.rst). The run of commit 91747ff itself took 1810 s and 11487 s,
+so two runs of the same tree differ by about 8% here. A microsecond of loop costs about 60 s of one
+core, at the default settings as with the trapezoidal integration and trtol = 1 of the near-lock
+runs, and each near-lock run needs 2.2 to 3.3 us to settle to the gate from its start at EN plus
+its 1.2 us window. The trim bench runs five of them per corner (19 to 24 us of loop), the supply
+bench three per corner (11 to 13 us) and the current bench one (5.2 us), and the three 15 us lock
+runs take 16 to 17 minutes each. Earlier runs: commit 3cf36b1 (gear integration), 1836 s and
+12312 s; commit f3a4160, 2260 s and 14902 s (4.1 CPU-hours); commit 6bbd777, 2699 s and 17734 s
+(with a diagnostic run on the same machine). On a 2-core machine 10581 s would come to about 88
+minutes of CI's 120.
 
 While designing, one bench runs at one corner with `make bench BENCH=lock CORNER=tt`.
 
