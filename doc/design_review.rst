@@ -419,3 +419,10 @@ which left the near-lock figures unsettled and CI near its CPU budget.
      - serious
      - Halve the tail first, then folds of about 0.45 uA with lean branches.
      - ota_dc range at every corner.
+   * - R40
+     - With EN tied to VDD the ring runs while pbias, x and h settle, so
+       FOUT's first cycles exceed 20 MHz.
+     - moderate
+     - EN rises 1 us after the supply settles, or FOUT's logic stays in
+       reset until then.
+     - README start-up section only, no bench.

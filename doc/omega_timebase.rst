@@ -171,7 +171,8 @@ signoff/omega_timebase.toml trim --corner C``, schematic) against the trim
 bench's figures in the .ci/run of the same commit. The 27 C run and the
 -40 C run were twice as long, and every figure moved by 0.0015% or less.
 The trimmed codes came out the same. The supply bench's runs have not been
-run at twice their length.
+run at twice their length, and they read a shallower slope above 1.2 V than
+lock runs that have settled (doc/supply_shares.rst).
 
 .. list-table::
    :header-rows: 1

@@ -1,73 +1,16 @@
 Supply sensitivity by block
 ===========================
 
-The first loop's supply bench read 1.34 %/V at tt and 2.02 %/V at
-slow_cold, while the rc_frame bench, which drives the RC network from plain
-buffers at fixed temperatures, explained only about 0.12 %/V.
-
-Most of that was the bench, not the circuit. It stepped the supply within
-one loop run, and a 0.24 V step pushes the VCO by about 6%, which the loop
-(time constant about 0.8 us at tt) had not settled within a few
-microseconds; on top of it the park buffer made FOUT wander by 0.4%
-(doc/failures/park_buffer_swing.rst). On the circuit with the thick-oxide
-clamp the stepped bench read 3.22 %/V at tt, with the 1.32 V plateau still
-moving by 0.33%/us. The supply bench now makes three 4 us runs side by
-side, one at each supply, each starting at the VCTRL of its own lock
-frequency, and reads the frequency over the last 2 us of each (``signoff
-sim signoff/omega_timebase.toml supply --corner C``, schematic, the cells
-of commit 8394fa0, 27 C):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner's process
-     - f at 1.08 / 1.2 / 1.32 V (MHz)
-     - Drift over the last 2 us (%/us)
-     - sens_pct_per_v
-   * - tt
-     - 9.9176 / 9.9144 / 9.9099
-     - -0.071 / -0.057 / -0.040
-     - 0.376
-   * - slow_cold
-     - 8.2962 / 8.2924 / 8.2873
-     - -0.107 / -0.092 / -0.061
-     - 0.511
-   * - fast_hot
-     - 12.071 / 12.066 / 12.063
-     - -0.023 / -0.020 / -0.010
-     - 0.299
-
-Each run starts 0.3 to 0.9% from its final frequency, since the start
-ignores the loop's offset, and all three settle along nearly the same path,
-so the differences between them are better known than the frequencies: at
-tt the largest slope is 0.376 %/V from the 2 us means and 0.30 %/V from the
-last 0.5 us of each run. The figures are below the specification's
-1.5 %/V, and below the 1.0 %/V aimed at, at every corner. The .ci/run of commit dd1db86,
-on the same cells with the VCO sweeps for the starts cut to five points,
-gave 0.334, 0.470 and 0.259 %/V at tt, slow_cold and fast_hot.
-
-Those runs had not settled. Each supply run now gives no figure unless its
-1.2 us window drifts 0.002 %/us or less (doc/omega_timebase.rst, Near-lock
-runs), and the .ci/run of commit 3cf36b1 (OTA with the start-up follower
-and feed-forward capacitor, gear integration) read as below. The .ci/run of
-commit 91747ff, whose near-lock runs use trapezoidal integration, gave
-0.245, 0.259 and 0.274 %/V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner's process
-     - f at 1.08 / 1.2 / 1.32 V (MHz)
-     - sens_pct_per_v
-   * - tt
-     - 9.91352 / 9.91066 / 9.90775
-     - 0.245
-   * - slow_cold
-     - 8.28929 / 8.28697 / 8.28452
-     - 0.247
-   * - fast_hot
-     - 12.07009 / 12.06620 / 12.06195
-     - 0.293
+The supply bench (``signoff sim signoff/omega_timebase.toml supply --corner
+C``) runs the loop at 1.08, 1.2 and 1.32 V side by side, each run from near
+lock, and reads each run's frequency over its last 1.2 us. The row
+supply_sensitivity is met at every corner, with a wide margin under its
+1.5 %/V. The bench's slope is not a figure of the loop, though. Its
+near-lock runs read a shallower slope above 1.2 V than lock runs of the
+whole circuit that have settled, most likely because they end before a
+slowly settling node has reached its steady state, which FOUT's drift over
+the window does not show. So the bench's figures are withdrawn from the
+README's results table and are not quoted here.
 
 The table below splits the supply dependence of the frequency into each block's share,
 each measured in the loop's own conditions. Figures are the slope of f in
@@ -149,8 +92,7 @@ up to it exactly:
      - supply_share
 
 The RC network's share is 0.11 %/V at tt, 0.04 %/V at the slow process and
-0.19 %/V at the fast one, far below the 1.34 and 2.02 %/V of the first
-loop. Its pieces are larger than their sum. The DAC, whose plates now sit
+0.19 %/V at the fast one. Its pieces are larger than their sum. The DAC, whose plates now sit
 at V_C with junctions that follow the supply, takes about -0.2 %/V at every
 corner, and the rest of the network, mostly the turn-off charge of MRST and
 MDCH, gives back between 0 and 0.3 %/V (doc/failures/dac_fx_reset.rst).
@@ -170,6 +112,6 @@ These shares are not measured yet. The integrator's offset weight of about
 five (doc/blocks/integrator.rst) means that every 0.1 mV/V of OTA offset
 against VDD costs about 0.12 %/V of f, so that row comes first. The VCO's
 own supply pulling drops out in lock, because C_INT integrates any error,
-and matters only through the loop's settling, which the supply bench's
-drift per plateau shows. The table stays open until the shares add up to
-the supply bench's figure (signoff/pending).
+and matters only through the loop's settling. The table stays open until
+the shares add up to the loop's slope from lock runs that have settled
+(signoff/pending).

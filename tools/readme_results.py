@@ -18,6 +18,12 @@ END = "<!-- end of results -->"
 LIMITS = "signoff/omega_timebase.limits.toml"
 CONFIG = "signoff/omega_timebase.toml"
 
+# Rows whose bench figures are not the circuit's, with where the reason is written.
+# The status still says whether sign-off found the row met.
+WITHDRAWN = {
+    "supply_sensitivity": "doc/supply_shares.rst",
+}
+
 
 def read_values(paths):
     values = {}
@@ -79,6 +85,9 @@ def table(corners, rows, values):
             status = "not measured"
         else:
             status = ("met" if met else "not met") + " on the " + ", ".join(sorted(sources))
+        if row["name"] in WITHDRAWN:
+            cells = ["withdrawn" if text not in ("", "none") else text for text in cells]
+            status += f", figures withdrawn ({WITHDRAWN[row['name']]})"
         if row.get("stretch"):
             status += " (stretch, gates nothing)"
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "

@@ -90,8 +90,12 @@ its switches at the rails and the starving devices next to the output
 (doc/failures/vco_ring_stable_dc.rst), both sides starved
 (doc/failures/vco_single_side_swing.rst). Stage 1 is a NAND with EN: EN low
 holds n1 high, n2 low and n3 high, and CK low, and EN's rising edge starts the
-ring from that state. The floor runs from the first cycle, so the ring
-starts at about 20 MHz. After EN the loop first slews VCTRL from VSS through
+ring from that state. When EN rises after the bias has settled (the lock
+bench raises it 1 us after the supply has reached its level), the floor runs
+from the first cycle and the ring starts at about 20 MHz. EN gates only the
+ring, so with EN tied to VDD, or raised sooner after a fast supply ramp, the
+ring runs while pbias, x and h are still settling, and its first cycles are
+faster than its floor (README, Start-up and the FOUT interface). After EN the loop first slews VCTRL from VSS through
 the dead zone below the knee, where f stays at the floor, and then rises to
 lock from below. With the clamp on x the ring leaves its floor where its
 static curve does.

@@ -45,7 +45,7 @@ Made by `signoff run signoff/omega_timebase.toml` in the .ci/run of commit 91747
 | f0_trimmed | -0.1 to 0.1 | % | none | none | none | not measured |
 | temp_error | -0.8 to 0.8 | % | -0.1791 to 0.01402 | -0.1572 to 0.06413 | -0.2692 to -0.05828 | met on the schematic |
 | population_error | at most 0.8 | % | none | none | none | not measured |
-| supply_sensitivity | at most 1.5 | %/V | 0.2454 | 0.2586 | 0.2744 | met on the schematic |
+| supply_sensitivity | at most 1.5 | %/V | withdrawn | withdrawn | withdrawn | met on the schematic, figures withdrawn (doc/supply_shares.rst) |
 | supply_current | at most 40 | uA | 25.62 |  |  | met on the schematic |
 | lock_time | at most 25 | us | 2.728 | 1.681 | 3.196 | met on the schematic |
 | model_agreement | -0.15 to 0.15 | % | none | none | none | not measured |
@@ -86,13 +86,21 @@ The project's own rows:
 
 ## Start-up and the FOUT interface
 
-EN low clamps VCTRL to VSS and holds the ring in a fixed state. When EN rises the ring starts at
-its floor of 15 to 25 MHz, so FOUT starts between 3.75 and 6.25 MHz and rises to lock from below.
-It never runs faster than its final frequency by more than the loop's overshoot, which the own row
-fout_peak holds to 0.5% at every corner, so logic clocked by FOUT is safe from EN on. Logic that
-needs the trimmed frequency must wait 25 us after EN (the specification's lock time). An untrimmed
-part at the fast end of the +-30% spread runs at about 13 MHz, so logic on FOUT, the test controller
-included, is timed for 20 MHz (a 50 ns period).
+EN low clamps VCTRL to VSS and holds the ring in a fixed state. EN is to rise once the VCO's bias
+has settled after power-up. The wait that this section stands behind is the lock bench's, 1 us
+after the supply has reached its level. With that wait the ring starts at its floor of 15 to
+25 MHz when EN rises, so FOUT starts between 3.75 and 6.25 MHz and rises to lock from below. It
+then never runs faster than its final frequency by more than the loop's overshoot, which the own
+row fout_peak holds to 0.5% at every corner. Logic that needs the trimmed frequency must wait 25 us
+after EN (the specification's lock time). An untrimmed part at the fast end of the +-30% spread
+runs at about 13 MHz, so logic on FOUT, the test controller included, is timed for 20 MHz (a 50 ns
+period).
+
+EN gates only the ring. If EN is tied to VDD, or rises sooner after a fast supply ramp, the ring
+runs while its bias nodes (pbias from IBIAS, the servo node x and the clamp's gate h) are still
+settling, and FOUT's first cycles run faster than the 20 MHz that logic on FOUT is timed for. This
+case fails, and no run of the project covers it. Logic clocked by FOUT must then be held in reset
+until the bias has settled, that is until 1 us after the supply has reached its level.
 
 The lock bench starts from every node at 0 V, ramps the supply from 0 in 2 us and raises EN 1 us
 later, and runs 15 us in all. Its post script gives no figure unless the run lasted 11.5 us after
