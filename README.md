@@ -100,7 +100,8 @@ EN gates only the ring. If EN is tied to VDD, or rises sooner after a fast suppl
 runs while its bias nodes (pbias from IBIAS, the servo node x and the clamp's gate h) are still
 settling, and FOUT's first cycles run faster than the 20 MHz that logic on FOUT is timed for. This
 case fails, and no run of the project covers it. Logic clocked by FOUT must then be held in reset
-until the bias has settled, that is until 1 us after the supply has reached its level.
+until the bias has settled, and the only wait that the project's runs show to be enough is the
+lock bench's.
 
 The lock bench starts from every node at 0 V, ramps the supply from 0 in 2 us and raises EN 1 us
 later, and runs 15 us in all. Its post script gives no figure unless the run lasted 11.5 us after
