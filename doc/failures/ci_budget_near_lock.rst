@@ -10,6 +10,9 @@ machine, that of commit 91747ff 1810 s and 11487 s (3.2 CPU-hours), and
 that of commit 1ed13ef, the same tree but for documents, 1618 s and
 10581 s (2.9 CPU-hours), against 30 minutes and 2.5 CPU-hours before the
 core is drawn (3 at most). Two runs of one tree thus differ by about 8%.
+The run of commit 0c6beaf, whose cells and benches are those of 1ed13ef,
+took 2085 s and 13636 s (3.8 CPU-hours) in a later session, with the same
+figures, so the machine's speed alone moves the cost by up to 29%.
 The runs before them took 4.1 to 4.9 CPU-hours (commits 6bbd777 and
 f3a4160).
 
