@@ -4,13 +4,13 @@ Supply sensitivity by block
 The supply bench (``signoff sim signoff/omega_timebase.toml supply --corner
 C``) runs the loop at 1.08, 1.2 and 1.32 V side by side, each run from near
 lock, and reads each run's frequency over its last 1.2 us. The row
-supply_sensitivity is met at every corner, with a wide margin under its
-1.5 %/V. The bench's slope is not a figure of the loop, though. Its
-near-lock runs read a shallower slope above 1.2 V than lock runs of the
-whole circuit that have settled, most likely because they end before a
-slowly settling node has reached its steady state, which FOUT's drift over
-the window does not show. So the bench's figures are withdrawn from the
-README's results table and are not quoted here.
+supply_sensitivity is met at every corner in sign-off. The bench's slope is
+not a figure of the loop, though. Its near-lock runs read a shallower slope
+above 1.2 V than lock runs of the whole circuit that have settled, most
+likely because they end before a slowly settling node has reached its steady
+state, which FOUT's drift over the window does not show. So the bench's
+figures are withdrawn from the README's results table and are not quoted
+here.
 
 The table below splits the supply dependence of the frequency into each block's share,
 each measured in the loop's own conditions. Figures are the slope of f in
@@ -92,10 +92,11 @@ up to it exactly:
      - supply_share
 
 The RC network's share is 0.11 %/V at tt, 0.04 %/V at the slow process and
-0.19 %/V at the fast one. Its pieces are larger than their sum. The DAC, whose plates now sit
-at V_C with junctions that follow the supply, takes about -0.2 %/V at every
-corner, and the rest of the network, mostly the turn-off charge of MRST and
-MDCH, gives back between 0 and 0.3 %/V (doc/failures/dac_fx_reset.rst).
+0.19 %/V at the fast one. Its pieces are larger than their sum. The DAC,
+whose plates now sit at V_C with junctions that follow the supply, takes
+about -0.2 %/V at every corner, and the rest of the network, mostly the
+turn-off charge of MRST and MDCH, gives back between 0 and 0.3 %/V
+(doc/failures/dac_fx_reset.rst).
 rc_network's DCHG buffer turns the phase generator's width change of about
 +0.07 %/V into -0.04 to -0.09 %/V at the switch, as designed
 (doc/failures/dchg_edge_supply.rst). Each share moves by a few hundredths

@@ -97,8 +97,8 @@ ring, so with EN tied to VDD, or raised sooner after a fast supply ramp, the
 ring runs while pbias, x and h are still settling, and its first cycles are
 faster than its floor (README, Start-up and the FOUT interface). After EN
 the loop first slews VCTRL from VSS through the dead zone below the knee,
-where f stays at the floor, and then rises to lock from below. With the clamp on x the ring leaves its floor where its
-static curve does.
+where f stays at the floor, and then rises to lock from below. With the
+clamp on x the ring leaves its floor where its static curve does.
 
 The buffer's first inverter is 0.15/1 um, its second 0.15/0.6 um, and the CK
 driver has 0.6 um of PMOS and 0.3 um of NMOS at minimum length. At 40 MHz

@@ -190,18 +190,17 @@ clone with an empty HOME took 1618 s (27 minutes) on this 8-core machine and 105
 (2.9 CPU-hours) and ended SIGNOFF OPEN, every open item listed in signoff/pending. That is within
 the 30 minutes and the 3 CPU-hours allowed but over the 2.5 CPU-hours aimed at before the core is
 drawn (signoff/pending, ci-budget; doc/failures/ci_budget_near_lock.rst). The run of commit 91747ff
-took 1810 s and 11487 s, and the run of commit 0c6beaf, in a later session, 2085 s and 13636 s
-(3.8 CPU-hours), over both limits, for the same work and the same figures. So the same tree costs
-up to 29% more CPU time from one session's machine to the next, and the budget has no margin for
-that. A microsecond of loop costs about 60 s of one
-core, at the default settings as with the trapezoidal integration and trtol = 1 of the near-lock
-runs, and each near-lock run needs 2.2 to 3.3 us to settle to the gate from its start at EN plus
-its 1.2 us window. The trim bench runs five of them per corner (19 to 24 us of loop), the supply
-bench three per corner (11 to 13 us) and the current bench one (5.2 us), and the three 15 us lock
-runs take 16 to 17 minutes each. Earlier runs: commit 3cf36b1 (gear integration), 1836 s and
-12312 s; commit f3a4160, 2260 s and 14902 s (4.1 CPU-hours); commit 6bbd777, 2699 s and 17734 s
-(with a diagnostic run on the same machine). On a 2-core machine 10581 s would come to about 88
-minutes of CI's 120.
+took 1810 s and 11487 s, and the run of commit 0c6beaf, in a later session, 2085 s and 13636 s (3.8
+CPU-hours), over both limits, for the same work and the same figures. So the same tree costs up to
+29% more CPU time from one session's machine to the next, and the budget has no margin for that. A
+microsecond of loop costs about 60 s of one core, at the default settings as with the trapezoidal
+integration and trtol = 1 of the near-lock runs, and each near-lock run needs 2.2 to 3.3 us to
+settle to the gate from its start at EN plus its 1.2 us window. The trim bench runs five of them per
+corner (19 to 24 us of loop), the supply bench three per corner (11 to 13 us) and the current bench
+one (5.2 us), and the three 15 us lock runs take 16 to 17 minutes each. Earlier runs: commit 3cf36b1
+(gear integration), 1836 s and 12312 s; commit f3a4160, 2260 s and 14902 s (4.1 CPU-hours); commit
+6bbd777, 2699 s and 17734 s (with a diagnostic run on the same machine). On a 2-core machine 10581 s
+would come to about 88 minutes of CI's 120.
 
 While designing, one bench runs at one corner with `make bench BENCH=lock CORNER=tt`.
 
